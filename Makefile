@@ -6,7 +6,7 @@ CORNER ?= tt
 
 include rtl/rtl.mk
 
-.PHONY: all test pytest signoff conv bench tables mismatch compress-cold step-compare clean
+.PHONY: all test pytest signoff conv bench tables mismatch mismatch-split crossings compress-cold step-compare gds layout-png clean
 
 all: rtl
 
@@ -21,18 +21,37 @@ bench: rtl
 pytest:
 	python3 -m pytest -q tests
 
-signoff: rtl
+signoff: rtl gds
+	$(SIGNOFF) run signoff/core.toml
 	$(SIGNOFF) run $(CONFIG)
 
 test: pytest signoff
+
+# Layout of the drawn core, and its picture for the docs
+gds:
+	python3 layout/core.py
+
+layout-png: gds
+	klayout -zz -r layout/plot.py
 
 # Generated gm/IC and fT tables of the npn13G2 unit
 tables:
 	python3 tools/hbt_table.py --out doc/tables/npn13g2_unit.csv
 
 # Studies kept out of CI, each recorded in doc/runs.md
-mismatch: rtl
-	STEADY_STUDY=1 $(SIGNOFF) sim $(CONFIG) conv --corner tt --samples 20
+mismatch: rtl gds
+	$(SIGNOFF) sim $(CONFIG) conv --corner ff_hot --samples 20
+
+mismatch-split: rtl
+	python3 studies/mismatch_split.py t12
+	python3 studies/mismatch_split.py t34
+	python3 studies/mismatch_split.py rest
+
+# Each block's shortest bench at the crossings of the supply, temperature and process ranges
+crossings: rtl gds
+	for corner in ff_hot_lowv active_fast_passive_slow active_slow_passive_fast; do \
+		$(SIGNOFF) sim studies/crossings.toml conv loop cascode --corner $$corner --samples 0; \
+	done
 
 compress-cold: rtl
 	$(SIGNOFF) sim $(CONFIG) compress --corner ss_cold --samples 0

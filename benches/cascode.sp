@@ -1,6 +1,10 @@
 cascode: common-mode impedance at the T3/T4 emitters, LO-on bias
 
-xcore base_p base_n coll_p coll_n emit_p emit_n out_p out_n vbias en vcc vddl 0 core
+xcore base_p base_n coll_p coll_n emit_p emit_n out_p out_n tie vcas vbias en vcc vddl 0 core
+
+* Route from the tied bases to C4, at its estimate and then doubled
+.param ltie=20p
+xroute tie vcas ind l={ltie} f0=140e9
 xif ifp ifn vbias base_p base_n 0 if_port
 xlo lo base_p base_n 0 lo_splitter
 xbal out_p out_n rf vcc 0 output_balun
@@ -105,7 +109,7 @@ else
   set line20 = $curplot
 
   * The same with the route doubled
-  alterparam mixer_core ltie=40p
+  alterparam ltie=40p
   reset
   alter ibp dc = inject
   alter ibn dc = inject

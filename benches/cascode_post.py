@@ -57,6 +57,17 @@ def read(path):
     return data
 
 
+def check_routes_differ(data):
+    """Fails when the doubled route left every impedance as it was, as a change that never took would."""
+    for tag, emit, line, label in ROUTES[1:]:
+        for base, doubled in ((f"{ROUTES[0][1]}_re", f"{emit}_re"), (f"{ROUTES[0][1]}_im", f"{emit}_im"),
+                              (f"{ROUTES[0][2]}_re", f"{line}_re"), (f"{ROUTES[0][2]}_im", f"{line}_im")):
+            scale = 1e-9 * (np.max(np.abs(data[base])) + 1.0)
+            if np.max(np.abs(data[base] - data[doubled])) > scale:
+                return
+        raise DataError(f"the {label} impedances repeat the {ROUTES[0][3]} ones, so the route was never changed")
+
+
 def crossings(freq, reactance, resistance):
     """[(frequency, resistance)] wherever the reactance crosses or touches zero, interpolated linearly."""
     found = []
@@ -103,6 +114,7 @@ def main(argv):
         return 2
     try:
         data = read(path)
+        check_routes_differ(data)
     except DataError as error:
         print(f"cascode_post: {error}", file=sys.stderr)
         return 1

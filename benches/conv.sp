@@ -9,8 +9,12 @@ vcc vcc 0 {vdd}
 vddl vddl 0 {vddl}
 
 * IF, each leg from 50 ohm, pif available in 100 ohm differential
-vifp sifp 0 dc 0 sin(0 {sqrt(0.2*10**(pif/10))} {fif} 0 0 0)
-vifn sifn 0 dc 0 sin(0 {sqrt(0.2*10**(pif/10))} {fif} 0 0 180)
+* The IF starts 4.5 deg early, atan(1/(w tau)) for the 1 ns time constant of the coupling
+* capacitors, so they start at their steady-state charge. From zero phase they
+* hold a differential offset that decays over nanoseconds and mixes with the
+* LO into a false LO tone at the RF port.
+vifp sifp 0 dc 0 sin(0 {sqrt(0.2*10**(pif/10))} {fif} 0 0 -4.5)
+vifn sifn 0 dc 0 sin(0 {sqrt(0.2*10**(pif/10))} {fif} 0 0 175.5)
 rifp sifp ifp 50
 rifn sifn ifn 50
 

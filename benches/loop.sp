@@ -1,5 +1,8 @@
 loop: beta-helper bias loop opened at the helper base, with its real loads
 
+* The helper base is inside the drawn core and has no pin, so this bench opens
+* the loop in the schematic blocks and its margin stays a schematic figure.
+
 .include ../circuits/base_bias.sp
 .include ../circuits/cascode_bias.sp
 .include ../circuits/mixer_core.sp
@@ -14,7 +17,8 @@ xcas vcas en_h en_hb vcc 0 cascode_bias
 * Loads on vbias, as in the macro
 xif ifp ifn vbias if_p if_n 0 if_port
 xlo lo base_p base_n 0 lo_splitter
-xmix base_p base_n sense_p sense_n emit_p emit_n out_p out_n vcas 0 mixer_core
+xmix base_p base_n sense_p sense_n emit_p emit_n out_p out_n tie vcas 0 mixer_core
+xroute tie vcas ind l=20p f0=140e9
 xtlp coll_p emit_p tline z0=50 td=0.5p f0=140e9
 xtln coll_n emit_n tline z0=50 td=0.5p f0=140e9
 xbal out_p out_n rf vcc 0 output_balun

@@ -10,7 +10,8 @@ xdut ifp ifn lo rf en clk ready vcc vddl 0 upconverter
 * and the port filters hang on those nodes through resistors or inductors.
 * Five nodes float between junctions and off switches: emit_p and emit_n (one
 * net each with coll_p and coll_n), the mirror's cascode emitter mid, fc1
-* between the two fast-charge PMOS, and bot under the cascode's diode.
+* between the two fast-charge PMOS, and bot under the cascode's diode. The
+* last three are probed by their names in the extracted core, which is flat.
 
 * Supplies
 vcc vcc 0 {vdd}
@@ -118,7 +119,7 @@ echo "pdn: LO at base_p, $&swing V peak to peak from 3 ns"
 * Floating nodes
 let k_half = index[0]
 let k_off = index[2]
-foreach node xdut.emit_p xdut.emit_n xdut.xcore.xbias.xmirror.mid xdut.xcore.xbias.fc1 xdut.xcore.xcas.bot
+foreach node xdut.emit_p xdut.emit_n xdut.xcore.xbias_xmirror_mid xdut.xcore.xbias_fc1 xdut.xcore.xcas_bot
   let at_half = v($node)[k_half]
   let at_off = v($node)[k_off]
   let on_first = mean(v($node)[k_first,k_second])

@@ -14,7 +14,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from tools.tones import ToneError, read_wrdata, tone_amplitudes, tone_powers  # noqa: E402
+from tools.tones import ToneError, read_wrdata, tone_powers  # noqa: E402
 
 # Thermal network of one npn13G2 unit (Nx = 1) in the kit's model
 RTH_UNIT = 3.26e3 * 4 ** 0.9
@@ -22,10 +22,15 @@ CTH_UNIT = 1.60e-12 * 0.25 ** 0.95
 TAU_UNIT = RTH_UNIT * CTH_UNIT
 
 WINDOW = 0.5e-9
-SETTLE = 0.5e-9
-DRIFT_GAP = 2e-9
-DRIFT_LIMIT_DB = 0.1
+SETTLE = 0.25e-9
 PRESET_FIT = (0.1e-9, 0.6e-9)
+PRESET_STEP = "0.2p"
+
+# A preset off by dG decays as exp(-t / tau), so windows at 0.25 ns and 1.25 ns
+# see 0.175 dG of drift where windows at 0.5 ns and 2.5 ns saw 0.303 dG. The
+# 0.05 dB limit over 1 ns is therefore a little stricter than 0.1 dB over 2 ns.
+DRIFT_GAP = 1e-9
+DRIFT_LIMIT_DB = 0.05
 
 
 class BenchError(Exception):
@@ -83,6 +88,19 @@ def thermal_nodes(lines):
     return nodes
 
 
+def core_node(netlist, path):
+    """ngspice name of a net inside the core of the upconverter xdut.
+
+    The schematic core keeps its blocks as instances (xbias.xmirror.mid), while
+    the extracted core is flat and joins the same path with underscores.
+    """
+    tree = subckts(netlist)
+    if "core" not in tree:
+        raise BenchError("the netlist holds no core cell")
+    hierarchical = any(instance == path.split(".")[0] for instance, _ in tree["core"])
+    return "xdut.xcore." + (path if hierarchical else path.replace(".", "_"))
+
+
 def run_ngspice(deck, folder, name):
     path = folder / f"{name}.sp"
     path.write_text(deck)
@@ -133,10 +151,12 @@ class Deck:
         self.netlist = Path(netlist).read_text().splitlines()
         self.head = [f"{bench} at {os.environ.get('SIGNOFF_CORNER', '?')}", f'.include "{header}"', f'.include "{netlist}"']
         self.thermal = thermal_nodes(self.netlist + self.body[1:])
+        self.mid = core_node(self.netlist, "xbias.xmirror.mid")
         if not self.thermal:
             raise BenchError("no npn13G2 instance found under the bench's top level")
 
-    def text(self, params, presets, stop, saves, data):
+    def text(self, params, presets, stop, saves, data, step=None):
+        step = step or self.maxstep
         lines = self.head + [f".param {key}={value}" for key, value in params.items()]
         lines += self.body[1:]
         lines += [f".ic v({node})={value:.6g}" for node, value in presets.items()]
@@ -144,7 +164,7 @@ class Deck:
         # (Recorded runs); the step stays at 0.1 ps, because at 1e-3 a 0.2 ps step moved cg by 0.2 dB.
         lines += [".options reltol=1e-3"]
         lines += [".control", "set wr_singlescale", "set wr_vecnames", "save " + " ".join(saves),
-                  f"tran {self.maxstep} {stop} 0 {self.maxstep}",
+                  f"tran {step} {stop} 0 {step}",
                   f"wrdata {data} " + " ".join(saves), ".endc", ".end"]
         return "\n".join(lines) + "\n"
 
@@ -152,7 +172,8 @@ class Deck:
         """Thermal rise of every unit at its LO-on dissipation, from a short first run."""
         saves = [f"v({node})" for node in self.thermal]
         data = f"{tag}_thermal.txt"
-        run_ngspice(self.text(params, {}, PRESET_FIT[1], saves, data), self.folder, f"{tag}_preset")
+        # The fit needs the dissipation only. A 0.2 ps step sets the presets 2.5 % low, which moved cg by 0.005 dB at tt.
+        run_ngspice(self.text(params, {}, PRESET_FIT[1], saves, data, PRESET_STEP), self.folder, f"{tag}_preset")
         wave = read_wrdata(self.folder / data)
         time_axis = wave["time"]
         inside = (time_axis >= PRESET_FIT[0]) & (time_axis <= PRESET_FIT[1])
@@ -187,28 +208,10 @@ def average(wave, name, t0):
     return float(np.mean(np.interp(grid, time_axis, wave[name])))
 
 
-def unit_currents(side):
-    return [f"@q.xdut.xcore.xmix.xt{side}_{unit:02d}.qnpn13g2[ic]" for unit in range(16)]
-
-
-def mismatch_study(wave, params, t0):
-    """Idle and LO-on current mismatch of T1 against T2, from their unit currents."""
-    flo = float(params["flo"])
-    sums = {}
-    for side in (1, 2):
-        names = unit_currents(side)
-        sums[side] = sum(wave[name] for name in names)
-    first = {side: float(sums[side][0]) for side in sums}
-    lo = {side: tone_amplitudes(wave["time"], sums[side], t0, WINDOW, {"lo": flo})["lo"] for side in sums}
-    idle = 200 * (first[1] - first[2]) / (first[1] + first[2])
-    lo_on = 200 * abs(lo[1] - lo[2]) / abs(lo[1] + lo[2])
-    return {"idle_mismatch_pct": idle, "lo_mismatch_pct": lo_on, "lo_unit_ma": abs(lo[1]) * 1e3 / 16}
-
-
 def steady_point(deck, params, tag):
-    saves = ["v(rf)", "i(vcc)", "i(vddl)", "v(xdut.coll_p)", "v(xdut.coll_n)", "v(xdut.xcore.xbias.xmirror.mid)"]
-    study = os.environ.get("STEADY_STUDY") == "1"
-    wave = deck.settled(params, tag, saves + (unit_currents(1) + unit_currents(2) if study else []))
+    saves = ["v(rf)", "i(vcc)", "i(vddl)", "v(xdut.coll_p)", "v(xdut.coll_n)", f"v({deck.mid})",
+             "v(xdut.base_p)", "v(xdut.base_n)", "v(xdut.tie)"]
+    wave = deck.settled(params, tag, saves)
     first = SETTLE
     last = SETTLE + DRIFT_GAP
     gain_first, _ = conversion(wave, params, first)
@@ -216,11 +219,14 @@ def steady_point(deck, params, tag):
     vcc = float(os.environ.get("SIGNOFF_VDD", "nan"))
     vddl = float(os.environ.get("SIGNOFF_VDDL", "nan"))
     pdc = -(vcc * average(wave, "i(vcc)", last) + vddl * average(wave, "i(vddl)", last)) * 1e3
-    vce = max(float(np.max(wave[name])) for name in saves[3:])
+    vce = max(float(np.max(wave[name])) for name in saves[3:6])
+    window = (wave["time"] >= last) & (wave["time"] <= last + WINDOW)
+    forward = max(float(np.max(wave[f"v(xdut.base_{side})"][window] - wave[f"v(xdut.coll_{side})"][window]))
+                  for side in "pn")
+    tie = wave["v(xdut.tie)"][window]
     point = {"cg_db": gain, "drift_db": gain - gain_first, "lo_dbm": power["lo"], "image_dbm": power["image"],
-             "pdc_mw": pdc, "icc_ma": -average(wave, "i(vcc)", last) * 1e3, "vce_ce_max_v": vce}
-    if study:
-        point |= mismatch_study(wave, params, last)
+             "pdc_mw": pdc, "icc_ma": -average(wave, "i(vcc)", last) * 1e3, "vce_ce_max_v": vce,
+             "vbc_fwd_max_v": forward, "tie_swing_v": float(np.max(tie) - np.min(tie))}
     return point
 
 
@@ -239,9 +245,8 @@ def bench_conv(deck, base):
     point = steady_point(deck, base, "conv")
     show("drift_db", point["drift_db"])
     if drift_ok(point, "conv"):
-        for name in ("cg_db", "lo_dbm", "image_dbm", "pdc_mw", "icc_ma", "idle_mismatch_pct", "lo_mismatch_pct", "lo_unit_ma"):
-            if name in point:
-                show(name, point[name])
+        for name in ("cg_db", "lo_dbm", "image_dbm", "pdc_mw", "icc_ma", "vbc_fwd_max_v", "tie_swing_v"):
+            show(name, point[name])
 
 
 def bench_compress(deck, base):

@@ -7,7 +7,8 @@ trap: the macro against a copy with a 2 GHz trap between the pairs
 .subckt upconverter_trap ifp ifn lo rf en clk ready vcc vddl gnd
 xif ifp ifn vbias base_p base_n gnd if_port
 xlo lo base_p base_n gnd lo_splitter
-xcore base_p base_n coll_p coll_n emit_p emit_n out_p out_n vbias en vcc vddl gnd core
+xcore base_p base_n coll_p coll_n emit_p emit_n out_p out_n tie vcas vbias en vcc vddl gnd core
+xroute tie vcas ind l=20p f0=140e9
 xbal out_p out_n rf vcc gnd output_balun
 xtlp coll_p emit_p tline z0=50 td=0.5p f0=140e9
 xtln coll_n emit_n tline z0=50 td=0.5p f0=140e9
@@ -29,8 +30,12 @@ vcc vcc 0 {vdd}
 vddl vddl 0 {vddl}
 
 * IF, each leg from 50 ohm, pif available in 100 ohm differential
-vifp sifp 0 dc 0 sin(0 {sqrt(0.2*10**(pif/10))} {fif} 0 0 0)
-vifn sifn 0 dc 0 sin(0 {sqrt(0.2*10**(pif/10))} {fif} 0 0 180)
+* The IF starts 4.5 deg early, atan(1/(w tau)) for the 1 ns time constant of the coupling
+* capacitors, so they start at their steady-state charge. From zero phase they
+* hold a differential offset that decays over nanoseconds and mixes with the
+* LO into a false LO tone at the RF port.
+vifp sifp 0 dc 0 sin(0 {sqrt(0.2*10**(pif/10))} {fif} 0 0 -4.5)
+vifn sifn 0 dc 0 sin(0 {sqrt(0.2*10**(pif/10))} {fif} 0 0 175.5)
 rifp sifp ifp 50
 rifn sifn ifn 50
 

@@ -22,13 +22,6 @@ xcref ref gnd cap_cmim w=5.7u l=5.7u $ 50 fF makes ref the dominant pole, 67 deg
 xmnvb vbias en_hb gnd gnd sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ holds the T1/T2 bases at ground
 xmnref ref en_hb gnd gnd sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ keeps leakage from lifting the helper
 
-* Estimated wire loads
-cw1 top gnd 1f
-cw2 ref gnd 2f
-cw3 mid gnd 1f
-cw4 helper gnd 1f
-cw5 vbias gnd 3f
-
 .ends beta_mirror
 
 
@@ -60,16 +53,5 @@ xmpfc2 fc1 ft fc2 vcc sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.
 xrfc fc2 ref gnd rppd w=1u l=8u $ 2.1 kohm, about 0.4 mA into the reference node
 
 xmirror ref ref vbias vcas en_hb vcc gnd beta_mirror
-
-* Estimated wire loads
-cw1 enb gnd 1f
-cw2 ls gnd 1f
-cw3 lsb gnd 1f
-cw4 en_h gnd 2f
-cw5 en_hb gnd 4f
-cw6 ft gnd 1f
-cw7 fc1 gnd 1f
-cw8 fc2 gnd 1f
-cw9 en gnd 2f
 
 .ends base_bias

@@ -10,10 +10,4 @@ xqdio dio dio bot gnd npn13G2 Nx=1 $ one unit near 0.45 mA, the current of one T
 xmnbot bot en_h gnd gnd sg13_hv_nmos w=10u l=0.45u ng=4 as=1.87p ad=1.7p ps=13.4u pd=12u $ 180 ohm on, opens the divider in power-down
 xmnpd vcas en_hb gnd gnd sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ holds vcas at ground in power-down
 
-* Estimated wire loads
-cw1 top gnd 1f
-cw2 vcas gnd 3f
-cw3 dio gnd 1f
-cw4 bot gnd 1f
-
 .ends cascode_bias

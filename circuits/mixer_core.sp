@@ -1,6 +1,6 @@
 * Double-mixing cascode core: T1/T2 common emitter, T3/T4 common base
 
-.subckt mixer_core base_p base_n coll_p coll_n emit_p emit_n out_p out_n vcas gnd ltie=20p
+.subckt mixer_core base_p base_n coll_p coll_n emit_p emit_n out_p out_n tie vcas gnd
 
 * T1, 16 units on base_p
 xt1_00 coll_p base_p gnd gnd npn13G2 Nx=1 $ 7.6 mA LO-on is 0.5 mA a unit, pulses peak near 2 mA where fT nears its 347 GHz peak (2.5 mA); 16 units hold T1/T2 area mismatch near 3.5 %
@@ -75,22 +75,11 @@ xt4_14 out_n tie emit_n gnd npn13G2 Nx=1
 xt4_15 out_n tie emit_n gnd npn13G2 Nx=1
 
 * Tied cascode bases
-* Estimated route from the tied bases to C4, 20 pH expected, Q of 15 at 140 GHz
-lroute tie route {ltie}
-rroute route vcas {2*3.1416*140e9*ltie/15}
-xc4 vcas c4m cap_cmim w=18.2u l=18.2u $ 500 fF, 2.3 ohm at 140 GHz
-xr4 c4m gnd gnd rppd w=10u l=0.5u $ 20 ohm damping keeps the common-mode emitter resistance positive with the route at twice its estimate
-
-* Estimated wire loads
-cw1 base_p gnd 3f
-cw2 base_n gnd 3f
-cw3 coll_p gnd 3f
-cw4 coll_n gnd 3f
-cw5 emit_p gnd 3f
-cw6 emit_n gnd 3f
-cw7 out_p gnd 4f
-cw8 out_n gnd 4f
-cw9 tie gnd 3f
-cw10 c4m gnd 2f
+* The route from the tie to C4 is an inductor outside the drawn core, between
+* its pins tie and vcas. ctie holds the bases at 140 GHz, so the common-mode LO
+* never reaches C4's damping resistor.
+xctie tie gnd cap_cmim w=20u l=20u $ 600 fF, 1.9 ohm at 140 GHz beside the bases
+xc4 vcas c4m cap_cmim w=18.2u l=18.2u $ 500 fF
+xr4 c4m gnd gnd rppd w=10u l=0.5u $ 20 ohm damps the route against ctie and keeps the common-mode emitter resistance positive
 
 .ends mixer_core

@@ -19,8 +19,13 @@ FREQ = np.logspace(9, math.log10(400e9), 521)
 
 
 def write(path, emit, line, emit40=None, line40=None):
-    """A wrdata file as the deck writes it, from complex impedances on FREQ."""
-    emit40 = emit if emit40 is None else emit40
+    """A wrdata file as the deck writes it, from complex impedances on FREQ.
+
+    The doubled route moves by default only the top point of the emitter curve, clear of every figure.
+    """
+    if emit40 is None:
+        emit40 = np.array(emit, dtype=complex)
+        emit40[-1] += 1e-3j
     line40 = line if line40 is None else line40
     columns = [FREQ, emit.real, emit.imag, line.real, line.imag, emit40.real, emit40.imag, line40.real, line40.imag]
     rows = [" ".join(post.COLUMNS)] + [" ".join(f"{value:.10e}" for value in row) for row in zip(*columns)]
@@ -140,6 +145,25 @@ def test_garbled_file_fails(tmp_path, capsys, damage):
     code, out, err = run(path, capsys)
     assert code != 0
     assert "cascode_post:" in err and "=" not in out
+
+
+# A route change that never took
+def test_identical_routes_fail(tmp_path, capsys):
+    omega = 2 * math.pi * FREQ
+    emit = 3.0 + 1j * omega * 40e-12
+    line = 4.0 + 1 / (1j * omega * 40e-15)
+    code, out, err = run(write(tmp_path / "z.txt", emit, line, emit40=emit, line40=line), capsys)
+    assert code != 0
+    assert "never changed" in err and "=" not in out
+
+
+def test_a_change_in_the_line_curve_alone_counts(tmp_path, capsys):
+    omega = 2 * math.pi * FREQ
+    emit = 3.0 + 1j * omega * 40e-12
+    line = 4.0 + 1 / (1j * omega * 40e-15)
+    code, out, err = run(write(tmp_path / "z.txt", emit, line, emit40=emit, line40=line + 0.5), capsys)
+    assert code == 0, err
+    assert figures(out)["margin_40ph_ohm"] == pytest.approx(7.5, abs=1e-9)
 
 
 def test_signoff_dir_is_the_default(tmp_path, monkeypatch, capsys):
