@@ -20,9 +20,9 @@ vddl vddl 0 {vddl}
 * Timing
 * EN falls at ten from the operating point with EN high. The floating nodes
 * charge through leakage alone and take about a millisecond, so the LO and IF
-* stay off until tlo and then run for the last 5 ns. tstop is a round number
+* stay off until tlo and then run for the last 2.5 ns. tstop is a round number
 * because ngspice writes a vector into a command with six digits.
-.param ten=20n tstop=2m tlo={tstop-5n}
+.param ten=20n tstop=2m tlo={tstop-2.5n}
 .csparam tlo={tlo}
 .csparam tstop={tstop}
 
@@ -39,7 +39,7 @@ rlo slo lo 50
 * it starts, and without the one at tlo ngspice steps straight over the LO
 * with the long steps of the settle. The others put time points exactly on
 * the edges of the averaging windows.
-ven sen 0 pwl(0 {vddl} {ten} {vddl} {ten+75p} 0 {tlo-2n} 0 {tlo} 0 {tlo+1n} 0 {tlo+3n} 0)
+ven sen 0 pwl(0 {vddl} {ten} {vddl} {ten+75p} 0 {tlo-2n} 0 {tlo} 0 {tlo+0.5n} 0 {tlo+1.5n} 0)
 ren sen en 100
 vclk sclk 0 pulse(0 {vddl} 0.1n 75p 75p 2.425n 5n 4)
 rclk sclk clk 50
@@ -68,7 +68,7 @@ rqvddl qvddl 0 1e12
 .control
 set num_threads=1
 
-* Settle without tmax, then 5 ns of LO
+* Settle without tmax, then 2.5 ns of LO
 * With no tmax, tstep caps the step of the settle, and ngspice's own step
 * control resolves the LO once the breakpoint at tlo has cut the step.
 tran 1u $&tstop
@@ -78,8 +78,8 @@ let edges = vector(6)
 let edges[0] = tlo/2
 let edges[1] = tlo - 2n
 let edges[2] = tlo
-let edges[3] = tlo + 1n
-let edges[4] = tlo + 3n
+let edges[3] = tlo + 0.5n
+let edges[4] = tlo + 1.5n
 let edges[5] = tstop
 
 * Meters at the edges, read by index
@@ -102,11 +102,11 @@ end
 * Average currents
 let drawn_half = drawn[0]
 let drawn_off = (charge[2] - charge[1])/2e-9
-let drawn_first = (charge[4] - charge[3])/2e-9
-let drawn_second = (charge[5] - charge[4])/2e-9
-let drawn_logic = (logic[5] - logic[4])/2e-9
+let drawn_first = (charge[4] - charge[3])/1e-9
+let drawn_second = (charge[5] - charge[4])/1e-9
+let drawn_logic = (logic[5] - logic[4])/1e-9
 echo "pdn: VCC current with the LO off, $&drawn_half A at tlo/2 and $&drawn_off A before tlo"
-echo "pdn: VCC current with the LO on, $&drawn_first A from 1 ns and $&drawn_second A from 3 ns"
+echo "pdn: VCC current with the LO on, $&drawn_first A from 0.5 ns and $&drawn_second A from 1.5 ns"
 
 * LO at a base
 let k_first = index[3]
@@ -114,7 +114,7 @@ let k_second = index[4]
 let k_end = length(time) - 1
 let base = v(xdut.base_p)[k_second,k_end]
 let swing = vecmax(base) - vecmin(base)
-echo "pdn: LO at base_p, $&swing V peak to peak from 3 ns"
+echo "pdn: LO at base_p, $&swing V peak to peak from 1.5 ns"
 
 * Floating nodes
 let k_half = index[0]
@@ -124,7 +124,7 @@ foreach node xdut.emit_p xdut.emit_n xdut.xcore.xbias_xmirror_mid xdut.xcore.xbi
   let at_off = v($node)[k_off]
   let on_first = mean(v($node)[k_first,k_second])
   let on_second = mean(v($node)[k_second,k_end])
-  echo "pdn: $node at $&at_half V at tlo/2 and $&at_off V at tlo, mean with the LO on $&on_first V from 1 ns and $&on_second V from 3 ns"
+  echo "pdn: $node at $&at_half V at tlo/2 and $&at_off V at tlo, mean with the LO on $&on_first V from 0.5 ns and $&on_second V from 1.5 ns"
 end
 
 * Figures, void while the current drifts

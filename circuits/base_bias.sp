@@ -13,7 +13,7 @@ xqref1 mid vbias gnd gnd npn13G2 Nx=1
 xqcas ref vcas mid gnd npn13G2 Nx=1 $ one unit, runs like T3 under the same vcas
 
 * Beta helper
-xqhelp vcc helper vbias gnd npn13G2 Nx=1 $ sources the T1/T2 base current, up to 75 mA at beta 500
+xqhelp vcc helper vbias gnd npn13G2 Nx=1 $ sources the T1/T2 base current, about 30 uA at beta 500 with the LO on
 xrbleed vbias gnd gnd rppd w=0.5u l=24u $ 12 kohm, 65 uA keeps the helper biased at idle
 xcvb vbias gnd cap_cmim w=26u l=26u $ 1 pF, the loop's second pole and the IF return
 xcref ref gnd cap_cmim w=5.7u l=5.7u $ 50 fF makes ref the dominant pole, 67 deg margin at ss_cold with the LO on

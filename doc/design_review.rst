@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was reviewed twice before the first cut was built, by reading and arithmetic only. The first review gave R1 to R11, the second gave S1 to S3. The table keeps each failing case, what was done about it in the design, and the bench or run that now covers it. Figures quoted here are from schematic runs listed in *Recorded runs*.
+The plan was reviewed twice before the first cut was built, by reading and arithmetic only. The first review gave R1 to R11, the second gave S1 to S3. The first cut was then reviewed from its netlists and waveforms (C1 to C6), and the plan for the drawn core, the model and CI time from the landed project (D1 to D5). The tables keep each failing case, what was done about it in the design, and the bench or run that now covers it. Figures quoted here name their runs, which are listed in *Recorded runs* or are the CI run that the README quotes.
 
 .. list-table::
    :header-rows: 1
@@ -35,8 +35,8 @@ The plan was reviewed twice before the first cut was built, by reading and arith
    * - R5
      - Extraction could merge unit HBTs into one device with m, which takes one mismatch draw.
      - serious
-     - The core is not drawn yet. Its unit count is checked when the layout lands.
-     - pending (layout of core)
+     - The drawn core places every unit as the kit's npn13G2 cell. The extracted netlist holds 69 npn13G2, one per drawn unit (64 in T1 to T4 and 5 in the biases), each a separate instance with its own mismatch draw.
+     - unit count of build/extracted/core.spice, recorded in *Recorded runs*
    * - R6
      - The tied-base route inductance of T3/T4 (about 20 pH) makes the common-mode emitter impedance negative near 200 GHz.
      - serious
@@ -82,3 +82,85 @@ The plan was reviewed twice before the first cut was built, by reading and arith
      - serious
      - The pdn bench settles power-down in a long coarse-step transient with the RF sources off, then applies the LO and IF and voids the figure if the average current still drifts.
      - pd_current row
+
+Review of the first cut
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - C1
+     - The tied T3/T4 bases swung 0.36 V peak to peak at the LO, because C4 reached ground through its 20 ohm damping resistor. T1's collector then fell 0.46 V below its base at each LO peak, and the mirror's cascode on vcas carried the ripple.
+     - serious
+     - A 600 fF capacitor sits at the tied bases, and the route inductance to C4 is a lumped element outside the core between its pins tie and vcas, so vcas and the mirror's cascode lie behind it. C4 keeps its damping resistor. The tie now swings 0.08 V and the largest forward base-collector voltage of T1/T2 is 0.45 V at tt (extracted core). Holding the tie passed the whole common-mode LO to the balun, which the centre tap now returns through a series resonance (*Design failures*).
+     - tie_swing_v and vbc_fwd_max_v printed by conv; cascode rows at 20 pH and 40 pH, both binding
+   * - C2
+     - The worst of 20 mismatch samples leaked -23.0 dBm of LO at ff_hot.
+     - serious
+     - The leakage was split by mismatch group at ff_hot with mm_ok=0 on the other devices. T1/T2 dominate (worst sample -22.3 dBm alone), T3/T4 follow (-33.4 dBm), and the biases and passives move nothing (-43.3 dBm against -44.6 dBm nominal). The bench's own false LO tone was removed, the layout was drawn mirror-symmetric and the centre tap resonated. One ohm of emitter degeneration per device and 32 units per device were tried and not kept (*Design failures*).
+     - lo_leak row, 20 samples at every corner on the extracted core; the split with ``make mismatch-split``
+   * - C3
+     - CI took 52 to 64 minutes on eight cores and 306 CPU minutes, with each 87 ns wake run taking 33 to 43 CPU minutes.
+     - serious
+     - The wake bench takes its final gain from a settled run and holds the fine step only where the LO is on. The steady benches settle 0.25 ns and check drift over 1 ns. The lock lists the longest benches first.
+     - CPU and wall time of the whole CI run in the README
+   * - C4
+     - loop and cascode instantiated blocks of the core directly, and the route inductor and wire loads were ideal elements inside the drawn cell.
+     - serious
+     - The route inductor is outside the core and the wire loads are gone from its schematic. cascode reaches the core through its cell. loop opens the loop at the helper base, which has no pin, so its margin stays a schematic figure and says so.
+     - cascode rows on the extracted core; loop_pm on the schematic
+   * - C5
+     - The RF port carries the 142 GHz image as strongly as the wanted 138 GHz tone.
+     - minor
+     - None in this macro. It is a double-sideband upconverter, and the I/Q pair comes later. The README gives the image beside the gain.
+     - image_dbm printed by conv
+   * - C6
+     - READY comes 25 to 30 ns after EN while the gain settles within 5 ns.
+     - minor
+     - Open. The READY count is chosen with the timer's own bench.
+     - pending
+
+Review of the plan for the drawn core
+-------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - D1
+     - steady.py, wake.sp, pdn.sp and the mismatch study probed nets and units inside the core by their schematic names, which the flat extracted core renames.
+     - serious
+     - The command benches find the core's nets through one function that reads the netlist they are given and returns the hierarchical or the flat name. pdn names the extracted nets. The unit-current study was dropped, since the extraction numbers the units afresh, and the group split replaces it.
+     - conv, wake and pdn on the extracted core in CI
+   * - D2
+     - cg_core could never pass while its bench listed the port blocks, which are never drawn.
+     - serious
+     - The core's configuration lists only the core in its conv bench and brings the port blocks in through its spice includes.
+     - cg_core row
+   * - D3
+     - The 40 pH cascode check silently repeated the 20 pH one once the route left mixer_core.
+     - serious
+     - The route inductance is a parameter at the bench's top level, the post-processor fails when the two routes give identical impedances, and the 40 pH row binds.
+     - cascode_emitter_40ph row, test of identical routes in tests/test_cascode_post.py
+   * - D4
+     - With the drawn core, the model, the flow and the faults, CI could not fit two cores and 120 minutes.
+     - serious
+     - The wake and steady benches were shortened as in C3, and the drawn core has no dummy units, which each cost simulation time in every run.
+     - CPU and wall time of the whole CI run in the README
+   * - D5
+     - A fault planted in the drawn core's schematic is never simulated once the core has a layout, and a layout patch without a build leaves the GDS as it was.
+     - serious
+     - The layout fault patches layout/core.py and rebuilds the GDS with ``make gds``. The model's circuit fault will go into a block that stays schematic.
+     - faults check of signoff/core.toml
+

@@ -107,6 +107,10 @@ LAYER = {
 CUT = {1: ("v1", 0.19, 0.22), 2: ("v2", 0.19, 0.22), 3: ("v3", 0.19, 0.22), 4: ("v4", 0.19, 0.22), 5: ("tv1", 0.42, 0.42)}
 PITCH_X, PITCH_Y = 6.7, 7.11
 
+# Supply widths are set for 0.5 mA a unit at 1 mA/um on Metal1, 2 mA/um on Metal2 to Metal5, 15 mA/um on TopMetal1,
+# 0.4 mA a Via1 to Via4 cut and 1.4 mA a TopVia1 cut (11 years at 105 C)
+GROUND_ROW, GROUND_STRAP = 1.2, 2.6
+
 library = gdstk.Library("core", unit=1e-6, precision=1e-9)
 top = library.new_cell("core")
 
@@ -161,6 +165,9 @@ def stack(x, y, low, high, width=0.4, height=0.4):
         margin_low, margin_high = (0.1, 0.42) if level == 5 else (0.1, 0.1)
         half_w = max(min(pads[level][0] / 2 - margin_low, pads[level + 1][0] / 2 - margin_high), size / 2)
         half_h = max(min(pads[level][1] / 2 - margin_low, pads[level + 1][1] / 2 - margin_high), size / 2)
+        # Arrays of more than three rows and columns need the wider array space (V2.b1 to V4.b1)
+        if min(half_w, half_h) * 2 >= 4 * size + 3 * space and level < 5:
+            space = 0.29
         cuts(kind, x - half_w, y - half_h, x + half_w, y + half_h, size, space)
 
 
@@ -274,7 +281,7 @@ def tap(side, net, y, level, x):
     """A horizontal wire on level from x to the lane of net on that side."""
     lane = lane_x(side, net)
     hline(level, y, x, lane, 0.3 if level == 2 else 0.6)
-    stack(lane, y, min(level, 3), max(level, 3))
+    stack(lane, y, min(level, 3), max(level, 3), height=0.85 if net == "vcc" else 0.4)
     lane_taps[side].setdefault(net, []).append(y)
 
 
@@ -375,7 +382,7 @@ def array(y0, kind, devices):
             box(1, cx - 0.925, cy - 1.26, cx - 0.6, cy + 1.25)
         else:
             x, y = collector_at(cx, cy)
-            stack(x, y, 1, 2)
+            stack(x, y, 1, 2, height=0.85 if collector == "vcc" else 0.4)
             tap(side, collector, y, 2, x)
         if emitter != "gnd":
             tap(side, emitter, cy, 2, cx)
@@ -405,8 +412,13 @@ def array(y0, kind, devices):
             lane = lane_x(side, "gnd")
             hline(1, y, edge, lane, 0.6)
             if kind == "low":
-                hline(2, y, edge, lane, 0.8)
-            stack(lane, y, 1, 3)
+                hline(2, y, edge, lane, GROUND_ROW)
+                inner, outer = (edge - 1.2, lane + 0.5) if side == "left" else (edge + 1.2, lane - 0.5)
+                cuts("v1", min(inner, outer), y - 0.095, max(inner, outer), y + 0.095, 0.19, 0.22)
+                stack(lane, y, 2, 5, width=0.9, height=1.6)
+                stack(lane, y, 5, 6, width=GROUND_STRAP, height=1.7)
+            else:
+                stack(lane, y, 1, 3)
             lane_taps[side].setdefault("gnd", []).append(y)
         if kind == "low":
             for column in range(1, 10):
@@ -499,6 +511,7 @@ for net in CHANNEL:
 channel_top = y + 0.5
 
 drops = []  # (x, y, level, net) of each terminal below the channel
+supply_drops = {}  # x of a tap strip drop: bottom pad width and line width
 
 # Drops from below keep out of the x ranges where lanes come down into the channel from above.
 left_reach, right_reach = PITCH_X + len(LANES["left"]) + 1.5, 11 * PITCH_X + len(LANES["right"]) + 1.5
@@ -531,6 +544,7 @@ nmos_names = ["xbias.xmnls1", "xbias.xmnls2", "xbias.xmnb1", "xbias.xmnb2", "xbi
               "xbias.xmirror.xmnvb", "xbias.xmirror.xmnref", "xcas.xmnpd", "xcas.xmnbot"]
 strip_left = x
 drops.append((x + 0.3, -1.3, 1, "gnd"))
+supply_drops[x + 0.3] = (1.0, 0.5)
 x += 2.0
 segments = []
 for name in nmos_names:
@@ -554,6 +568,7 @@ pmos_names = ["xbias.xmpls1", "xbias.xmpls2", "xbias.xmpb1", "xbias.xmpb2", "xbi
 x = free(x, 45.0)
 well_left = x
 drops.append((x + 0.9, -1.3, 1, "vcc"))
+supply_drops[x + 0.9] = (2.2, 1.0)
 x += 2.6
 for name in pmos_names:
     terminals, x = mos(name, x)
@@ -562,6 +577,10 @@ for name in pmos_names:
 tap_strip(well_left + 0.7, x - 0.5, "n")
 box("nwell", well_left, -2.3, x + 0.2, 3.3)
 box("tgo", hv_left - 0.8, -2.6, x + 0.8, 3.7)
+
+# The well tap carries the supply of the whole row, so it is doubled on Metal2
+box(2, well_left + 0.7, -1.55, x - 0.5, -1.05)
+cuts("v1", well_left + 3.2, -1.395, x - 0.7, -1.205, 0.19, 0.22)
 x += 3.0
 
 # Resistors hanging under the channel
@@ -572,12 +591,15 @@ for name in ["xbias.xmirror.xrref", "xbias.xmirror.xrbleed", "xbias.xrft", "xbia
     drops += terminals
     x += 1.5
 
-# Channel drops
+# Channel drops. The gnd pin sits just left of the first gnd drop, whose via array it takes over.
+ground_pin = min(x for x, _, _, net in drops if net == "gnd") - 0.6
 for x, y, level, net in drops:
+    pad, width = supply_drops.get(x, (0.4, 0.3))
     if level < 4:
-        stack(x, y, level, 4)
-    vline(4, x, y, channel_y[net], 0.3)
-    stack(x, channel_y[net], 2, 4)
+        stack(x, y, level, 4, width=pad, height=0.5 if x in supply_drops else 0.4)
+    vline(4, x, y, channel_y[net], width)
+    if net != "gnd" or abs(x - ground_pin) > GROUND_STRAP / 2:
+        stack(x, channel_y[net], 2, 4, width=max(width, 0.4), height=WIDE.get(net, 0.4) if x in supply_drops else 0.4)
 
 # Low array with the base tracks under it, kept clear of the channel's coupling reach
 low_bottom = channel_top + 11.5
@@ -665,8 +687,18 @@ for side in ("left", "right"):
     for net, x in lanes[side].items():
         highest = max(lane_taps[side][net])
         vline(3, x, channel_y[net], highest, 0.5)
-        stack(x, channel_y[net], 2, 3)
+        if net != "gnd":
+            stack(x, channel_y[net], 2, 3, height=1.8 if net == "vcc" else 0.4)
         drops.append((x, channel_y[net], 3, net))
+
+# Ground straps on TopMetal1 from the low array rows to the gnd pin at the left end of the channel
+for side in ("left", "right"):
+    x = lanes[side]["gnd"]
+    vline(6, x, channel_y["gnd"], low_top - 0.3, GROUND_STRAP)
+    vline(4, x, low_bottom + 0.1, low_top - 0.3, 0.9)
+    stack(x, channel_y["gnd"], 2, 6, width=3.0, height=GROUND_STRAP)
+hline(6, channel_y["gnd"], ground_pin, lanes["right"]["gnd"], GROUND_STRAP)
+stack(ground_pin, channel_y["gnd"], 2, 6, width=GROUND_STRAP, height=GROUND_STRAP)
 
 # Channel tracks
 for net in CHANNEL:
@@ -676,8 +708,9 @@ for net in CHANNEL:
 
 # Supply ports
 left_end = {net: min(x for x, _, _, name in drops if name == net) for net in CHANNEL}
-for net in ("vcas", "vbias", "en", "vcc", "vddl", "gnd"):
+for net in ("vcas", "vbias", "en", "vcc", "vddl"):
     label(net, 2, left_end[net], channel_y[net])
+label("gnd", 6, ground_pin, channel_y["gnd"])
 
 # Lower left corner at the origin
 (left, bottom), _ = top.bounding_box()

@@ -40,7 +40,7 @@ With the higher bias, compress at ff_hot drove T1's collector to 1.71 V, over th
 
 ## The bias loop had 51 deg of phase margin at ss_cold
 
-The loop bench showed 51.5 deg with the LO-on base current at ss_cold, above the 45 deg limit but below the 60 deg that the plan budgets. The LO-on point is worse than idle because the helper then carries more current, its emitter resistance falls, and the crossover moves up. A 50 fF capacitor at the reference node makes that node the dominant pole, and the margin is now 67 deg at ss_cold.
+The loop bench showed 51.5 deg with the LO-on base current at ss_cold, above the 45 deg limit but below the 60 deg of our budget. The LO-on point is worse than idle because the helper then carries more current, its emitter resistance falls, and the crossover moves up. A 50 fF capacitor at the reference node makes that node the dominant pole, and the margin is now 67 deg at ss_cold.
 
 ## The 40 pH route check went negative after the current rose
 
@@ -48,4 +48,24 @@ At 7.6 mA per device and with the 10 ohm damping resistor, the smallest common-m
 
 ## LO leakage of the worst mismatch sample is -24.0 dBm at tt
 
-In the 20-sample mismatch run at tt, one sample leaked -24.0 dBm against the -25 dBm limit, while the nominal run leaked -41.1 dBm. The T1/T2 area mismatch reaches the LO current almost one for one, and the LO-on current rose from 5.3 mA to 7.6 mA per device with the compression fix, which costs 3.1 dB of leakage. This is not fixed yet. It is listed as open, with the options in *Recorded runs*.
+In the 20-sample mismatch run at tt, one sample leaked -24.0 dBm against the -25 dBm limit, while the nominal run leaked -41.1 dBm. The T1/T2 area mismatch reaches the LO current almost one for one, and the LO-on current rose from 5.3 mA to 7.6 mA per device with the compression fix, which costs 3.1 dB of leakage. Part of that figure was the bench's own false LO tone (below). With the tie held, the resonant centre tap and the mirror-symmetric drawn core, the worst of 20 samples at ff_hot is -26.3 dBm on the extracted core. The attempts are in *Recorded runs*.
+
+## The IF start put a false LO tone on the RF port
+
+Both IF legs started at zero phase. Through the 8 pF coupling capacitors and about 120 ohm of source and match, that leaves each capacitor off its steady-state charge by about 1/(ωτ) of the IF amplitude, in antiphase on the two legs. The differential offset decays with the 1 ns time constant and mixes with the LO into a 140 GHz tone at the RF port. In conv at tt it read -35.1 dBm in the first window and still fell by 6 dB a nanosecond at 2.5 ns, so every LO figure of the first cut carried part of it, the mismatch samples too. The IF now starts 4.5 deg early (atan(1/(ωτ))), which puts the capacitors at their steady-state charge. The LO then reads -48.4 to -48.5 dBm in every window from 0.25 ns to 2.5 ns, and the gain drift over 2 ns fell from 0.06 dB to 0.02 dB. Those were scratch runs of conv at tt on the schematic. With the drift that small, the steady benches now settle 0.25 ns and check the drift over 1 ns.
+
+## Holding the tied bases passed the common-mode LO to the output
+
+A 600 fF capacitor at the tied T3/T4 bases took their LO swing from 0.35 V to 0.08 V peak to peak, but the nominal LO at the RF port rose by 8 dB. With the tie floating at 140 GHz the cascode had passed little of the common-mode LO. Held, it passes all of it, about 12 mA on each side, to the balun's primary, and the inter-winding capacitance couples the common-mode swing into the secondary. The centre tap now reaches its bypass capacitor through a series resonance with the common-mode inductance of the primary halves, fed from VCC through 200 pH, so the primary ends stay quiet in common mode. The nominal leakage at tt fell to -48.5 dBm on the schematic. Holding the tie also cost 1.35 dB of gain at tt (8.55 dB to 7.20 dB), which we take to be the mixing that the tie's LO swing had added in T3/T4.
+
+## The drawn core lost 4.5 dB of gain and leaked more LO
+
+With the first drawing extracted, conv at tt read 2.94 dB against 7.20 dB on the schematic, and the nominal LO rose from -48.5 dBm to -36.5 dBm. Each RF net carried 22 to 56 fF of wiring where the schematic had assumed 3 to 4 fF, which tuned the output balun well below 138 GHz. The p and n nets also differed by 2 to 3 % in capacitance, which turned part of the common-mode LO into a differential one. The arrays were redrawn mirror-symmetric with lighter RF lines (every pair within 0.2 %), and the balun's primary went from 60 pH to 35 pH with the centre-tap capacitor re-resonated at 444 fF. The extracted core now gives 7.67 dB and -49.4 dBm at tt.
+
+## The extracted core simulated 65 % slower
+
+conv at tt took 90 CPU seconds on the first extracted core against 54 on the schematic. The drawing carried 11 dummy HBTs, each with its own thermal node, and the extraction splits every MOS finger into a device. The dummies were removed, since the kit's rules do not call for them, and conv now takes 68 seconds.
+
+## Emitter degeneration did not lower the mismatch leakage
+
+One ohm of rppd under each of T1 and T2 took 1 dB of gain at tt and moved the worst of 20 samples at ff_hot only from -24.5 dBm to -24.9 dBm. The area mismatch does not reach the LO current through the junction's exponential alone. The resistors were not kept.

@@ -4,7 +4,7 @@ These are the runs made outside CI, and the runs that set the sizes before they 
 
 ## Step size and tolerance
 
-The plan held the maximum step at 0.1 ps until one comparison showed that 0.2 ps moves no figure by more than 0.1 dB. The comparison was run on conv at tt with the first-cut sizes (LO splitter 60 fF, 15 pH and 200 fF, reference current 100 uA), by calling `benches/steady.py conv` directly on the header and netlist that `signoff sim` had written, with `STEADY_STUDY=1`.
+We held the maximum step at 0.1 ps until one comparison showed that 0.2 ps moves no figure by more than 0.1 dB. The comparison was run on conv at tt with the first-cut sizes (LO splitter 60 fF, 15 pH and 200 fF, reference current 100 uA), by calling `benches/steady.py conv` directly on the header and netlist that `signoff sim` had written, with the first cut's `STEADY_STUDY=1`.
 
 | reltol | Maximum step | cg (dB) | LO at RF (dBm) | DC power (mW) | CPU (s) |
 |---|---|---|---|---|---|
@@ -48,7 +48,7 @@ These are the nominal conv runs of the whole sign-off run of commit 32d7cf7. The
 
 ## Mismatch and LO leakage
 
-The first 20-sample mismatch run was made at tt with `make mismatch`, which sets `STEADY_STUDY=1` so that conv also prints the current mismatch of T1 against T2. It was run on the sizes after the LO splitter and bias change, before the vcas and damping change. The idle mismatch is read from the sum of the 16 unit currents of each device at the operating point, and the LO mismatch from the 140 GHz tone of the same sums in the measurement window.
+The first 20-sample mismatch run was made at tt with the first cut's `make mismatch`, which then set `STEADY_STUDY=1` so that conv also printed the current mismatch of T1 against T2. That study probed the unit currents by their schematic names, which the extracted core does not keep, so it has been removed. It was run on the sizes after the LO splitter and bias change, before the vcas and damping change. The idle mismatch is read from the sum of the 16 unit currents of each device at the operating point, and the LO mismatch from the 140 GHz tone of the same sums in the measurement window.
 
 | Quantity | Value |
 |---|---|
@@ -69,7 +69,71 @@ The whole sign-off run of commit 32d7cf7 then ran 20 samples at every corner on 
 | ss_cold | -36.8 | -27.9 | 0 |
 | ff_hot | -33.2 | -22.8 | 3 |
 
-Raising the damping resistor from 10 ohm to 20 ohm lifted the nominal leakage by about 6 dB at tt, because the tied bases of T3/T4 are then held less firmly at 140 GHz in common mode. The row stays open. The ways to close it that we see are more units a device (3 dB for twice the units, at the cost of the LO match), a lower LO-on current (which costs compression at ss_cold, now 1.6 dB inside its limit), a damping network that holds the tied bases at 140 GHz while it damps near 100 GHz, and a balun whose common-mode coupling to the secondary is smaller.
+Those LO figures, and the ones above, carry a bench error that was found later. The IF started at zero phase, which leaves the coupling capacitors off their steady-state charge, and the decaying differential offset mixed with the LO into a false 140 GHz tone (*Design failures*). The benches now start the IF 4.5 deg early.
+
+### Split by mismatch group
+
+The review of the first cut asked which devices set the leakage. `make mismatch-split` copies the tree, puts mm_ok=0 on every device outside one group, and runs conv with 20 samples at ff_hot on the schematic (the extracted core carries no mm_ok). The runs were made on the sizes with the 600 fF tie capacitor and the first resonant centre tap (60 pH primary, 254 fF), after the IF phase was mended, in scratch copies of the tree by `signoff sim` with the same edits that studies/mismatch_split.py makes.
+
+| Devices mismatched | Worst of 20 (dBm) | Samples above -25 dBm |
+|---|---|---|
+| all | -24.5 | 1 |
+| T1/T2 units only | -22.3 | 3 |
+| T3/T4 units only | -33.4 | 0 |
+| everything but T1 to T4 (biases, port blocks, passives) | -43.3 | 0 |
+
+The nominal run leaked -44.6 dBm. T1/T2 set the leakage, T3/T4 add a smaller part with a phase of its own, and the biases and passives move nothing. A group's worst sample need not be the same draw as in the run with all devices, since mm_ok changes the random sequence.
+
+### Attempts
+
+| Attempt | Worst of 20 at ff_hot (dBm) | Gain at tt | Kept |
+|---|---|---|---|
+| 600 fF at the tie, resonant centre tap, IF phase mended (schematic) | -24.5 | 7.20 dB | yes |
+| as above with 1 ohm rppd under each of T1 and T2 (schematic) | -24.9 | 6.20 dB | no |
+| 32 units a device for T1/T2, reference resistor doubled (schematic) | -28.7 | | no |
+| mirror-symmetric drawn core, 35 pH primary and 444 fF centre tap (extracted) | -26.3 | 7.67 dB | yes |
+| as above with the reference resistor at 25 um instead of 22 um (extracted, tt only) | | 7.55 dB | no |
+
+Emitter degeneration barely moved the leakage, so the area mismatch does not reach the LO current through the junction's exponential alone. The 32-unit run leaked 4.2 dB less, but part of that is its lower current (its DC power at ff_hot was 39.7 mW against 50.9 mW), and the 32 extra HBTs would add about 40 % to the CPU time of every run, which CI cannot afford. Lowering the reference current by 12 % lowered the LO-on current by only 2.3 %, because the LO swing and not the idle bias sets the class-B current. The drawn core meets the -25 dBm limit at ff_hot with 1.3 dB to spare, short of the -27 dBm that we aimed at. The CI run quoted in the README gives the figures at every corner.
+
+## The drawn core
+
+The core is drawn by layout/core.py and extracted (capacitance only) by signoff. Its netlist holds 69 npn13G2, one for each drawn unit: 16 each in T1 to T4, the two mirror references, the mirror's cascode and helper, and the cascode bias diode. Every unit is a separate instance with its own mismatch draw. The first drawing had 11 dummy units at the array ends as well. The kit's DRC deck has no rule that calls for them, and they cost simulation time in every run, so they were removed.
+
+The wiring capacitance of the RF nets, summed from build/extracted/core.spice (single-ended, femtofarads):
+
+| Net | First drawing, p / n | Mirror-symmetric drawing, p / n |
+|---|---|---|
+| base | 22.2 / 22.8 | 18.57 / 18.55 |
+| coll | 24.9 / 25.7 | 24.08 / 24.08 |
+| emit | 36.7 / 37.4 | 26.24 / 26.23 |
+| out | 23.6 / 24.4 | 24.73 / 24.74 |
+| tie | 56.3 | 51.3 |
+
+The schematic had assumed 3 to 4 fF on each. conv at tt, each run by `signoff sim` in a scratch copy of the tree:
+
+| Core | Output balun primary | cg (dB) | LO at RF (dBm) | CPU (s) |
+|---|---|---|---|---|
+| schematic | 60 pH | 7.20 | -48.5 | 54 |
+| first drawing, extracted | 60 pH | 2.94 | -36.5 | 90 |
+| first drawing, extracted | 40 pH | 7.95 | -31.4 | |
+| mirror-symmetric drawing, extracted | 60 pH | 2.15 | -61.2 | 71 |
+| mirror-symmetric drawing, extracted | 35 pH | 7.67 | -49.4 | 68 |
+| schematic, same sizes as the line above | 35 pH | 2.48 | -52.7 | 60 |
+
+So the drawn core costs about 4.5 dB of gain at the pre-layout sizes, almost all of it in the detuned output, and the 35 pH primary wins it back. The last line shows the schematic against the tuned macro at the same commit, and it reads low only because its out nets are now too light for the balun.
+
+## Crossings
+
+Each block's shortest bench (conv, loop and cascode) was run once at the crossings that the specification's ranges allow, with the extracted core, by `make crossings` (configuration studies/crossings.toml). Slow and cold is the ss_cold corner of every CI run.
+
+| Crossing | MOS, HBT / rppd, cmim | VCC | Temperature | cg (dB) | LO at RF (dBm) | DC power (mW) | Loop margin (deg) | Cascode margin (ohm) |
+|---|---|---|---|---|---|---|---|---|
+| fast and hot at low supply | ff, bcs / bcs | 2.4 V | 85 C | 7.63 | -45.8 | 40.2 | 79.4 | 15.8 |
+| active fast, passives slow | ff, bcs / wcs | 2.5 V | 27 C | 9.52 | -43.9 | 44.6 | 71.8 | 13.9 |
+| active slow, passives fast | ss, wcs / bcs | 2.5 V | 27 C | 5.37 | -53.2 | 32.7 | 68.6 | 17.8 |
+
+Every block works and every row that these benches feed is met at the crossings. The lowest gain comes with slow transistors and fast passives, 2.4 dB above the 3 dB that the specification asks at typical. The loop margin is a schematic figure (the loop bench opens the loop inside the core's blocks).
 
 ## Wake-up
 
