@@ -19,7 +19,7 @@ def load(name):
 
 
 steady = load("steady")
-wake = load("wake_post")
+wake = load("wake")
 
 
 # Thermal preset
@@ -114,10 +114,45 @@ def test_thermal_nodes_follow_the_hierarchy():
 
 # Wake
 
+VDDL = 1.2
+
+
+def tone_for_gain(time, gain_db):
+    """RF voltage whose 138 GHz power in 50 ohm is gain_db above the -20 dBm IF."""
+    amplitude = np.sqrt(2 * 50 * 1e-3 * 10 ** ((gain_db + wake.PIF) / 10))
+    return amplitude * np.sin(2 * np.pi * (wake.FLO - wake.FIF) * time)
+
+
+def step(time, at, low=0.0, high=VDDL, rise=20e-12):
+    """A ramp from low to high that crosses mid-rail at exactly at."""
+    return low + (high - low) * np.clip((time - at) / rise + 0.5, 0, 1)
+
+
+def two_bursts(settles, readies, final=9.0):
+    """EN rising at 1 ns and 9 ns, the gain 3 dB low until settles[i] after EN, READY readies[i] after EN."""
+    time = np.arange(0, 16e-9, 0.25e-12)
+    enables = [1e-9, 9e-9]
+    gain = np.full_like(time, -30.0)
+    en = step(time, enables[0]) - step(time, 7e-9) + step(time, enables[1])
+    ready = np.zeros_like(time)
+    clk = np.zeros_like(time)
+    for start, settle, after in zip(enables, settles, readies):
+        inside = time >= start
+        gain[inside] = np.where(time[inside] < start + settle, final - 3.0, final)
+        ready += step(time, start + after) * (time < start + 6e-9)
+        clk += step(time, start + 60e-12) - step(time, start + 1e-9)
+    return {"time": time, "v(en)": en, "v(ready)": ready, "v(clk)": clk, "v(rf)": tone_for_gain(time, gain)}
+
+
 def test_rising_edges_are_interpolated():
     time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
     values = np.array([0.0, 0.0, 1.2, 1.2, 0.0])
     assert list(wake.rising_edges(time, values, 0.6)) == pytest.approx([1.5])
+
+
+def test_rising_edges_ignore_a_falling_edge():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    assert wake.rising_edges(time, np.array([1.2, 1.2, 0.0, 0.0]), 0.6).size == 0
 
 
 def test_settle_time_is_after_the_last_window_outside():
@@ -132,14 +167,126 @@ def test_settle_time_counts_a_late_excursion():
     assert wake.settle_time(ends, gains, 9.0, 0.5) == pytest.approx(3.5)
 
 
-def test_settle_time_that_never_settles_fails():
-    with pytest.raises(wake.WakeError, match="never comes within"):
-        wake.settle_time(np.array([1.0, 2.0]), np.array([9.0, 5.0]), 9.0, 0.0)
+def test_settle_time_counts_an_overshoot_above_the_final_gain():
+    ends = np.array([1.0, 2.0, 3.0, 4.0])
+    gains = np.array([9.0, 10.5, 9.2, 9.0])
+    assert wake.settle_time(ends, gains, 9.0, 0.0) == pytest.approx(3.0)
 
 
-def test_wake_post_without_waveforms_fails(tmp_path):
-    done = subprocess.run([sys.executable, str(ROOT / "benches" / "wake_post.py")], cwd=tmp_path,
-                          env={"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDDL": "1.2"}, capture_output=True, text=True)
+def test_settle_time_outside_at_the_end_of_the_trace_is_none():
+    assert wake.settle_time(np.array([1.0, 2.0]), np.array([9.0, 5.0]), 9.0, 0.0) is None
+
+
+def test_a_burst_that_never_settles_fails_the_summary_and_asks_for_a_longer_trace():
+    bursts = wake.measure(two_bursts((2e-9, 5.5e-9), (5e-9, 5e-9)), VDDL, 9.0, [6e-9, 14e-9])
+    assert bursts[1]["wake"] is None
+    assert wake.short_traces(bursts) == [2]
+    with pytest.raises(wake.WakeError, match="burst 2 never comes within"):
+        wake.summary(bursts)
+
+
+def test_gain_trace_reads_a_known_gain():
+    time = np.arange(0, 2e-9, 0.1e-12)
+    ends, gains = wake.gain_trace({"time": time, "v(rf)": tone_for_gain(time, 7.5)}, 0.0, 1.5e-9)
+    assert ends == pytest.approx([0.5e-9, 0.75e-9, 1.0e-9, 1.25e-9, 1.5e-9])
+    assert gains == pytest.approx(np.full(5, 7.5), abs=0.01)
+
+
+@pytest.mark.parametrize("settles", [(2e-9, 1e-9), (1e-9, 2e-9)])
+def test_measure_picks_the_slower_burst_in_either_order(settles):
+    wave = two_bursts(settles, (5e-9, 5e-9))
+    bursts = wake.measure(wave, VDDL, 9.0, [5e-9, 13e-9])
+    figures = wake.summary(bursts)
+    # the first window clear of the low gain starts at the step and ends 0.5 ns later
+    assert [burst["wake"] for burst in bursts] == pytest.approx([settle + 0.5e-9 for settle in settles], abs=1e-12)
+    assert figures["t_wake_ns"] == pytest.approx(2.5, abs=1e-3)
+    assert figures["ready_margin_ns"] == pytest.approx(5 - 2.5, abs=1e-3)
+
+
+@pytest.mark.parametrize("readies", [(4e-9, 5e-9), (5e-9, 4e-9)])
+def test_measure_takes_the_smaller_margin_in_either_order(readies):
+    bursts = wake.measure(two_bursts((1e-9, 1e-9), readies), VDDL, 9.0, [5e-9, 13e-9])
+    assert [burst["ready"] for burst in bursts] == pytest.approx(readies, abs=1e-12)
+    assert wake.summary(bursts)["ready_margin_ns"] == pytest.approx(4 - 1.5, abs=1e-3)
+
+
+def test_margin_is_negative_when_ready_comes_before_the_gain():
+    bursts = wake.measure(two_bursts((2e-9, 1e-9), (1.5e-9, 5e-9)), VDDL, 9.0, [5e-9, 13e-9])
+    assert wake.summary(bursts)["ready_margin_ns"] == pytest.approx(1.5 - 2.5, abs=1e-3)
+
+
+def test_measure_reads_the_clock_lead():
+    bursts = wake.measure(two_bursts((1e-9, 1e-9), (5e-9, 5e-9)), VDDL, 9.0, [5e-9, 13e-9])
+    assert [burst["lead"] for burst in bursts] == pytest.approx([60e-12, 60e-12], abs=1e-13)
+
+
+def test_measure_without_ready_in_a_burst_fails():
+    wave = two_bursts((1e-9, 1e-9), (5e-9, 5e-9))
+    wave["v(ready)"] = np.where(wave["time"] > 8e-9, 0.0, wave["v(ready)"])
+    with pytest.raises(wake.WakeError, match="READY never rose in burst 2"):
+        wake.measure(wave, VDDL, 9.0, [5e-9, 13e-9])
+
+
+def test_measure_with_inverted_en_fails():
+    wave = two_bursts((1e-9, 1e-9), (5e-9, 5e-9))
+    wave["v(en)"] = VDDL - wave["v(en)"]
+    with pytest.raises(wake.WakeError, match="EN bursts"):
+        wake.measure(wave, VDDL, 9.0, [5e-9, 13e-9])
+
+
+def test_measure_without_a_vector_fails():
+    wave = two_bursts((1e-9, 1e-9), (5e-9, 5e-9))
+    del wave["v(clk)"]
+    with pytest.raises(wake.WakeError, match="no v\\(clk\\)"):
+        wake.measure(wave, VDDL, 9.0, [5e-9, 13e-9])
+
+
+def test_a_trace_that_ends_soon_after_settling_is_short():
+    bursts = wake.measure(two_bursts((2e-9, 1e-9), (5e-9, 5e-9)), VDDL, 9.0, [4e-9, 13e-9])
+    assert wake.short_traces(bursts) == [1]
+    assert wake.short_traces(wake.measure(two_bursts((2e-9, 1e-9), (5e-9, 5e-9)), VDDL, 9.0, [6e-9, 13e-9])) == []
+
+
+def test_longer_traces_add_the_missing_hold_or_a_fixed_step():
+    bursts = [{"wake": 3e-9, "held": 0.5e-9}, {"wake": None, "held": 0.0}, {"wake": 2e-9, "held": 2e-9}]
+    longer = wake.longer_traces((4e-9, 4e-9, 4e-9), bursts)
+    assert longer == pytest.approx((5e-9, 4e-9 + wake.TRACE_MORE, 4e-9))
+
+
+def test_garbled_waveform_fails(tmp_path):
+    path = tmp_path / "wake_wave.txt"
+    path.write_text("time v(rf) v(en)\n0 0 0\n1e-12 0 x\n")
+    with pytest.raises(wake.ToneError, match="garbled"):
+        wake.read_wrdata(path)
+
+
+def test_guard_keeps_out_of_the_lo_windows_and_covers_the_timer_edges():
+    params = wake.timeline(wake.TRACES)
+    stop = params["edge2"] + wake.READY_WAIT
+    corners = np.array(wake.guard_corners(params, stop))
+    for first, last in wake.lo_windows(params):
+        assert not np.any((corners >= first) & (corners <= last))
+    for start in wake.logic_transitions(params, stop):
+        if not any(first <= start <= last for first, last in wake.lo_windows(params)):
+            assert np.any(np.abs(corners - start - 60e-12) < wake.GUARD_STEP)
+    assert np.min(np.abs(corners[:, None] - np.array(wake.logic_transitions(params, stop))[None, :])) > 1e-12
+
+
+def test_lo_windows_open_a_lead_before_each_en_rise():
+    params = wake.timeline((5e-9, 4e-9))
+    windows = wake.lo_windows(params)
+    for (first, last), edge, trace in zip(windows, (wake.EDGE1, wake.EDGE2), (5e-9, 4e-9)):
+        assert edge - 60e-12 - first == pytest.approx(wake.LO_LEAD + 50e-12)
+        assert last == pytest.approx(edge + trace + 50e-12)
+    held = wake.lo_windows(wake.timeline((5e-9, 4e-9), held=True))
+    assert held[0][0] == pytest.approx(wake.LO_HELD_FROM - 50e-12)
+    assert held[0][1] == pytest.approx(held[1][1])
+
+
+def test_wake_bench_outside_signoff_fails(tmp_path):
+    env = {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDDL": "1.2", "PATH": "/usr/bin:/bin"}
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "wake.py")], cwd=tmp_path, env=env,
+                          capture_output=True, text=True)
     assert done.returncode != 0
-    assert "no such file" in done.stderr
-    assert done.stdout == ""
+    assert "SIGNOFF_HEADER" in done.stderr
+    assert " = " not in done.stdout

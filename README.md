@@ -1,16 +1,20 @@
 # D-band upconverter macro
 
-This is a hard macro for a 130 to 150 GHz backhaul transmitter on IHP SG13G2. It upconverts a 2 GHz differential IF to 138 GHz with a 140 GHz LO, using a balanced double-mixing cascode of npn13G2 HBTs. The IF and the LO both drive the bases of the common-emitter pair T1/T2, and the common-base pair T3/T4 mixes what it receives at its emitters a second time. The LO arrives at both bases in phase and the IF in antiphase, so the wanted product is differential at the collectors and the LO is common mode there. An output balun turns the differential RF into a single-ended 50 ohm port and rejects the common-mode LO. The macro powers down between TDD bursts, and a wake-up timer raises READY a fixed number of clock cycles after EN.
+This is a hard macro for a 130 to 150 GHz backhaul transmitter on IHP SG13G2. It upconverts a 2 GHz differential IF to 138 GHz with a 140 GHz LO, using a balanced double-mixing cascode of npn13G2 HBTs. The IF and the LO both drive the bases of the common-emitter pair T1/T2, and the common-base pair T3/T4 mixes what it receives at its emitters a second time. The LO arrives at both bases in phase and the IF in antiphase, so the wanted product is differential at the collectors and the LO is common mode there. An output balun turns the differential RF into a single-ended 50 ohm port. Its centre tap returns the common-mode LO through a series resonance, so the LO stays off the secondary. The macro powers down between TDD bursts, and a wake-up timer raises READY a fixed number of clock cycles after EN.
 
 ```
-              if_port                     core                                  output_balun
+              if_port                     core (drawn)                                   output_balun
 IFP o--||--+--RM--L--+--L--o base_p  T1 coll_p --line-- emit_p T3 out_p --+
 IFN o--||--+--RM--L--+--L--o base_n  T2 coll_n --line-- emit_n T4 out_n --+== balun == C == o RF
-           vbias     C                  T3/T4 bases tied on vcas, C4 + 20 ohm     centre tap on VCC
-LO  o--C--+--C--o base_p             lo_splitter: C-L-C high-pass, last C split per base
-          L  +--C--o base_n
-EN, CLK o--> wake_timer --> READY       EN --> level shifter --> bias switches and clamps (VCC domain)
+           vbias     C               T3/T4 bases tied, 600 fF at the tie        centre tap: 444 fF to GND,
+LO  o--C--+--C--o base_p             tie --20 pH route-- vcas, C4 + 20 ohm       200 pH feed from VCC
+          L  +--C--o base_n          lo_splitter: C-L-C high-pass, last C split per base
+EN, CLK o--> wake_timer --> READY    EN --> level shifter --> bias switches and clamps (VCC domain)
 ```
+
+The core (T1 to T4, both biases, the power-down switches and the supply decoupling) is drawn by `layout/core.py` and simulated from its extracted netlist. The IF port, the LO splitter and the output balun stay schematic blocks, and every inductor, line and transformer, the tie's 20 pH route included, is a lumped model with a Q of 15 outside the drawn core.
+
+![Drawn core](doc/core_layout.png)
 
 ## Ports
 
@@ -65,44 +69,36 @@ The tests, which CI runs through `.ci/run`, are:
 make test
 ```
 
-`make test` runs the Python tests and then `signoff run signoff/upconverter.toml`, every bench at every corner with the mismatch samples. Any single bench runs at one corner with `make bench BENCH=wake CORNER=ss_cold`.
+`make test` runs the Python tests and then `signoff run` on both configurations: `signoff/core.toml` (DRC, LVS and extraction of the drawn core, the cg_core row on the extracted core, and the drawing fault) and `signoff/upconverter.toml` (every bench at every corner with the mismatch samples, and the circuit fault). `make gds` builds the core's layout into build/gds/core.gds, and `make layout-png` redraws its picture. Any single bench runs at one corner with `make bench BENCH=wake CORNER=ss_cold`.
 
 The project needs these tools, all present on the team's machines:
 
 | Tool | Used for |
 |---|---|
-| signoff | the project's sign-off, which runs the benches and judges every row against the locked limits. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means every miss is on the pending list. |
+| signoff | the project's sign-off, which runs the benches, DRC, LVS and extraction and judges every row against the locked limits. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means every miss is on the pending list. |
 | ngspice 45 with XSPICE and d_cosim | every circuit simulation |
 | Icarus Verilog 13 | the wake-up timer's RTL inside ngspice |
-| IHP SG13G2 kit under PDK_ROOT | npn13G2, sg13_lv, sg13_hv, rppd and cap_cmim models |
-| Python 3 with numpy and pytest | tone extraction, bench drivers and tests |
+| IHP SG13G2 kit under PDK_ROOT | npn13G2, sg13_lv, sg13_hv, rppd and cap_cmim models, the npn13G2 cell and the KLayout PCells |
+| KLayout | the kit's PCells for the drawn core, and its picture |
+| Python 3 with numpy, pytest and gdstk | tone extraction, bench drivers, the layout script and tests (CI installs the packages) |
 
 ## Benches
 
-The limits are the specification's, copied unchanged into `signoff/upconverter.limits.toml`. `signoff/upconverter.toml` adds the benches, the cells and the project's own rows. Times are for one corner at tt, from the CI run of commit 566b6e6. The steady-state benches print their own CPU time (children included). For wake and pdn the table gives the wall time of the run, with other runs sharing the eight cores, so it is an upper bound on their CPU time.
+The limits are the specification's, copied unchanged into `signoff/upconverter.limits.toml` and `signoff/core.limits.toml`. `signoff/upconverter.toml` adds the benches, the cells and the project's own rows. Every bench that runs the core reaches it through its cell, so it simulates the netlist extracted from the drawn core. CPU times are for one corner at tt, as each command bench prints them ("# cpu"), or for the plain decks from the run's log, in the CI run quoted above.
 
-| Bench | What it runs | Figures | CPU time |
-|---|---|---|---|
-| conv | IF -20 dBm, LO 4 dBm at 140 GHz, EN high, CLK running, thermal presets | cg_db, lo_dbm, pdc_mw, drift_db | 1.8 min |
-| compress | conv's drive with the IF from -30 dBm up in 3 dB steps until the gain falls 1 dB | op1db_dbm, vce_ce_max_v | 9.2 min |
-| sweep | ten LO frequencies from 116 to 170 GHz, tt only | bw_ghz, band_low_ghz, band_high_ghz | 15 min |
-| trap | conv on the macro and on a copy with a 2 GHz trap at each interstage node, tt only | remix_gain_db | 2.9 min |
-| wake | operation, 9.7 ns of power-down, a 43 ns burst, a 2 ns gap and a 32 ns burst, gain in 0.5 ns windows stepped by 0.25 ns | t_wake_ns, ready_margin_ns, vce_ce_max_v, vcas_max_v | 33 min |
-| pdn | EN falls from operation, 2 ms of power-down with the RF off, then 5 ns with the LO and IF on, at 85 C | idd_ua | 4.3 min |
-| loop | beta-helper loop opened at the helper base, Middlebrook double injection, idle and LO-on bias | pm_deg | 0.1 min |
-| cascode | common-mode impedance on both sides of the T3/T4 emitters, 20 pH and 40 pH routes, LO-on bias | emit_re_min_ohm, margin_ohm | 0.1 min |
+@@BENCHTABLE@@
 
-A whole `signoff run` took 52 minutes on eight cores in that CI run, most of it in the 63 conv runs and the three wake runs, which start after them.
+The steady-state benches (conv, compress, sweep and trap) run through `benches/steady.py`. Each point is two ngspice runs of the same deck. The first runs 0.6 ns with the LO and IF on, at a 0.2 ps step, and fits the warming of every HBT unit over one IF period. The second starts with each unit's thermal node preset to its settled rise, at a 0.1 ps step, and compares the gain in two 0.5 ns windows, 0.25 ns and 1.25 ns after the start. A drift above 0.05 dB voids the point's figures. That limit over 1 ns is a little stricter on the preset error than 0.1 dB over 2 ns, since a preset error decays with the units' 4.9 ns time constant. The IF starts 4.5 deg early so that its coupling capacitors start at their steady-state charge. Tones are read by `tools/tones.py` over whole periods of every tone.
 
-The steady-state benches (conv, compress, sweep and trap) run through `benches/steady.py`. Each point is two ngspice runs of the same deck. The first runs 0.6 ns with the LO and IF on and fits the warming of every HBT unit over one IF period. The second starts with each unit's thermal node preset to its settled rise and compares the gain in two 0.5 ns windows 2 ns apart. A drift above 0.1 dB voids the point's figures. Tones are read by `tools/tones.py` over whole periods of every tone.
+The wake bench (`benches/wake.py`) takes the final gain from a settled run made the same way, then runs one transient with the timer acting in it: operation, 9.7 ns of power-down, a burst with EN rising 60 ps before a CLK edge, a 2 ns gap with CLK stopped, and a second burst. The LO runs from 1 ns before each EN rise to the end of that burst's gain trace, and is off in power-down and while the timer counts towards READY, so ngspice can take long steps there. Each trace must end with the gain held within 1 dB of the final gain for 1 ns, or the run repeats with longer traces. A run with the LO held on (`WAKE_LO_HELD=1`) read the first burst 0.25 ns slower at tt on the schematic, so the first burst's wake-up time can be one window step optimistic.
 
 ## Open items
 
-Everything not met or not built yet is listed in `signoff/pending`, which CI prints with the sign-off. In short, the LO leakage of the worst mismatch sample misses -25 dBm at ff_hot, and the model, the timer's own bench and flow, the layout of the core and three of the four planted faults are not built yet. The one planted fault (the second LO splitter capacitor landing on the wrong base) is caught by the cg_typ row.
+Everything not met or not built yet is listed in `signoff/pending`, which CI prints with the sign-off. In short, the Verilog-A model, the timer's own bench, reset test and flow, and the model's and the logic's planted faults are not built yet, and READY still comes later than it needs to. The two planted faults that are built are caught: the second LO splitter capacitor landing on the wrong base (cg_typ) and the column lines of both arrays drawn one row short (LVS of the core).
 
 ## Documents
 
 - [Design review findings](doc/design_review.rst) keeps the review's failing cases with their fixes and the benches that cover them.
 - [Design failures](doc/failures.md) lists each failure met during bring-up, with its cause and fix.
-- [Recorded runs](doc/runs.md) holds the runs made outside CI (mismatch, step size, compression at ss_cold) and the CPU times.
+- [Recorded runs](doc/runs.md) holds the runs made outside CI (mismatch and its split by device group, the drawn core's parasitics, the crossings, step size, compression at ss_cold) and the CPU times.
 - [npn13G2 unit tables](doc/tables/README.md) are the gm/IC and fT tables the HBTs were sized from.

@@ -147,7 +147,24 @@ The whole sign-off run of commit 32d7cf7 gives, on the frozen sizes:
 | ss_cold | 4.5 | 25.2 | 20.7 | 1.01 | 1.70 |
 | ff_hot | 3.25 | 25.2 | 21.9 | 1.31 | 1.81 |
 
-The second burst follows a 2 ns gap, which is long enough for en_hb to clear the fast-charge timing node and short enough to leave the IF coupling capacitors partly charged. vcas overshoots its settled value of 1.56 to 1.62 V during wake-up but stays under 1.9 V.
+The second burst follows a 2 ns gap, which is long enough for en_hb to clear the fast-charge timing node and short enough to leave the IF coupling capacitors partly charged. vcas overshoots its settled value of 1.56 to 1.62 V during wake-up but stays under 1.9 V. The old bench's EN crossed mid-rail 99 ps before the CLK edge, not the 60 ps that its comment gave.
+
+### The shorter wake bench
+
+The 87 ns run at a forced 0.2 ps step took 33 to 43 CPU minutes a corner. The bench now takes the final gain from a settled run and lets the truncation error set the step, with the LO on only around the gain traces. Both benches were run at tt on the same schematic netlist (the tie capacitor in, before the layout), in scratch folders with the header and netlist that `signoff sim` had written:
+
+| tt, schematic core | Old bench | New bench | New bench, LO held on |
+|---|---|---|---|
+| CPU | 2126 s | 403 s | 1099 s |
+| Wake-up, burst 1 / burst 2 | 3.75 / 2.50 ns | 3.50 / 2.50 ns | 3.75 / 2.50 ns |
+| READY after EN | 25.21 ns | 25.17 ns | 25.17 ns |
+| READY margin | 21.46 ns | 21.67 ns | 21.42 ns |
+| Largest VCE | 1.153 V | 1.148 V | 1.155 V |
+| Final gain | 6.953 dB (end of a 40 ns burst) | 6.941 dB (settled run) | 6.941 dB (settled run) |
+
+Window by window, the held run agrees with the old bench within 0.16 dB for burst 1 wherever the gain is within 3 dB of final, and within 0.02 dB after 3.5 ns. Burst 2 agrees within 0.05 dB after 2.25 ns. Letting the truncation error set the step moved a steady gain by 0.003 dB against a forced 0.2 ps step. With the LO off in power-down, the first burst reads one window step (0.25 ns) early. The mirror's reference node mid sits at -0.086 V at EN instead of -0.138 V, since the LO in power-down pulls it further negative. With the LO off while the timer counts, burst 2 moves by no window step. The settled run uses a 0.2 ps step like the trace, because a 0.1 ps run reads 0.18 dB higher and would bias the 1 dB band.
+
+At ff_hot on the extracted core, the new bench first stalled at the CLK edge 2.5 ns into the run (timestep too small in a mirror reference unit in power-down). CLK now stops 0.15 ns after EN falls, so no clock edge lands in early power-down.
 
 ## IF match
 
