@@ -31,6 +31,7 @@ PRESET_STEP = "0.2p"
 # 0.05 dB limit over 1 ns is therefore a little stricter than 0.1 dB over 2 ns.
 DRIFT_GAP = 1e-9
 DRIFT_LIMIT_DB = 0.05
+LONG_SETTLE = 1.25e-9
 
 
 class BenchError(Exception):
@@ -182,11 +183,11 @@ class Deck:
         fif = float(params["fif"])
         return {node: settled_rise(time_axis[inside], wave[name][inside], fif) for node, name in zip(self.thermal, saves)}
 
-    def settled(self, params, tag, saves):
+    def settled(self, params, tag, saves, settle=SETTLE, presets=None):
         """Second run from the preset thermal state; returns the waveforms."""
-        presets = self.presets(params, tag)
+        presets = self.presets(params, tag) if presets is None else presets
         data = f"{tag}_wave.txt"
-        stop = SETTLE + DRIFT_GAP + WINDOW
+        stop = settle + DRIFT_GAP + WINDOW
         run_ngspice(self.text(params, presets, f"{stop:.4g}", saves, data), self.folder, f"{tag}_run")
         return read_wrdata(self.folder / data)
 
@@ -209,11 +210,27 @@ def average(wave, name, t0):
 
 
 def steady_point(deck, params, tag):
+    """Figures of one drive, run again after a longer settle if the first run still drifts.
+
+    Near compression the gain can still settle electrically after 0.25 ns (compress at
+    -5 dBm drifted 0.07 dB over 1 ns, falling). The second run starts from the same
+    presets, and its figures void only if its own windows drift.
+    """
     saves = ["v(rf)", "i(vcc)", "i(vddl)", "v(xdut.coll_p)", "v(xdut.coll_n)", f"v({deck.mid})",
              "v(xdut.base_p)", "v(xdut.base_n)", "v(xdut.tie)"]
-    wave = deck.settled(params, tag, saves)
-    first = SETTLE
-    last = SETTLE + DRIFT_GAP
+    presets = deck.presets(params, tag)
+    for settle in (SETTLE, LONG_SETTLE):
+        point = point_figures(deck.settled(params, tag, saves, settle, presets), params, saves, settle)
+        if abs(point["drift_db"]) <= DRIFT_LIMIT_DB:
+            break
+        if settle < LONG_SETTLE:
+            print(f"# {tag}: gain drift {point['drift_db']:.3f} dB, run again after {LONG_SETTLE * 1e9:.2f} ns of settling")
+    return point
+
+
+def point_figures(wave, params, saves, settle):
+    first = settle
+    last = settle + DRIFT_GAP
     gain_first, _ = conversion(wave, params, first)
     gain, power = conversion(wave, params, last)
     vcc = float(os.environ.get("SIGNOFF_VDD", "nan"))
