@@ -108,7 +108,7 @@ Review of the first cut
    * - C3
      - CI took 52 to 64 minutes on eight cores and 306 CPU minutes, with each 87 ns wake run taking 33 to 43 CPU minutes.
      - serious
-     - The wake bench takes its final gain from a settled run and holds the fine step only where the LO is on. The steady benches settle 0.25 ns and check drift over 1 ns. The lock lists the longest benches first.
+     - The wake bench takes its final gain from a settled run and lets the truncation error set the step, with the LO on only around the gain traces (about 9 CPU minutes a corner). The steady benches settle 0.25 ns, check drift over 1 ns and fit the thermal presets at 0.2 ps, and pdn reads 2.5 ns of LO instead of 5 ns. The lock lists the longest benches first.
      - CPU and wall time of the whole CI run in the README
    * - C4
      - loop and cascode instantiated blocks of the core directly, and the route inductor and wire loads were ideal elements inside the drawn cell.
@@ -156,7 +156,7 @@ Review of the plan for the drawn core
    * - D4
      - With the drawn core, the model, the flow and the faults, CI could not fit two cores and 120 minutes.
      - serious
-     - The wake and steady benches were shortened as in C3, and the drawn core has no dummy units, which each cost simulation time in every run.
+     - The wake, steady and pdn benches were shortened as in C3, and the drawn core has no dummy units, which each cost simulation time in every run. The circuit fault reruns conv at tt alone, and the drawing fault reruns LVS alone.
      - CPU and wall time of the whole CI run in the README
    * - D5
      - A fault planted in the drawn core's schematic is never simulated once the core has a layout, and a layout patch without a build leaves the GDS as it was.

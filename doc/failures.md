@@ -69,3 +69,11 @@ conv at tt took 90 CPU seconds on the first extracted core against 54 on the sch
 ## Emitter degeneration did not lower the mismatch leakage
 
 One ohm of rppd under each of T1 and T2 took 1 dB of gain at tt and moved the worst of 20 samples at ff_hot only from -24.5 dBm to -24.9 dBm. The area mismatch does not reach the LO current through the junction's exponential alone. The resistors were not kept.
+
+## Compression points voided near -5 dBm
+
+After the drift check moved to 1 ns, compress at tt and ff_hot lost its figures: the point at -5 dBm IF drifted 0.07 dB over 1 ns and voided the sweep. Its window gains rose by 0.048 dB and then 0.025 dB in successive half nanoseconds, so the gain was still settling rather than warming. A point whose first run drifts is now run again from the same thermal presets after 1.25 ns of settling, and voids only if the second run drifts too. Both points then read 0.02 to 0.025 dB of drift, and OP1dB is -0.74 dBm at tt and +1.31 dBm at ff_hot.
+
+## The shorter wake bench stalled at ff_hot
+
+With the step left to the truncation error, the wake run stopped at ff_hot 2.5 ns into the run with 'timestep too small' in a mirror reference unit, whose emitter floats in power-down. That time is the CLK edge just after EN falls, where the bench holds 3 ps breakpoints so that the timer in Icarus never sees time step back. Moving those breakpoints by half a picosecond also cleared it, so the stall is numerical, and we took the cause away instead: CLK now stops 0.15 ns after EN falls, so no clock edge lands in the first nanoseconds of power-down. All three corners then ran, in 9 to 10 CPU minutes each.

@@ -184,4 +184,14 @@ The pdn bench reads 3.7 to 5.5 nA at 85 C with the LO and IF on, against 2 uA. W
 
 ## CPU time
 
-The README's bench table gives the time of each bench at one corner. A whole `signoff run signoff/upconverter.toml` of commit 32d7cf7 took 60 minutes on eight cores, with other work sharing the machine, and the CI run of commit 566b6e6 took 52 minutes. In both the three wake runs (30 to 44 minutes each) started after the 63 conv runs. Commit 566b6e6 only changed how the thermal presets are fitted, and its figures agree with those of 32d7cf7 within 0.01 dB in gain and 0.35 dB in LO leakage.
+CI must pass within 120 minutes on a two-core machine, so the whole `.ci/run` is held to 200 CPU minutes. The first cut's CI run of commit d183e7a took 64 minutes on eight cores and 306 CPU minutes, with the three 87 ns wake runs at 33 to 43 CPU minutes each.
+
+| Change | Effect |
+|---|---|
+| steady benches settle 0.25 ns and check drift over 1 ns (was 0.5 ns and 2 ns) | main run 1.75 ns instead of 3 ns |
+| thermal preset fit at 0.2 ps (was 0.1 ps) | half the cost of the 0.6 ns first run |
+| wake: settled final gain, LO only around the gain traces, step set by the truncation error | 8 to 9 CPU minutes a corner instead of 33 to 43 |
+| pdn: 2.5 ns of LO instead of 5 ns | 2.6 CPU minutes at tt instead of 6.8 (extracted core) |
+| drawn core redrawn without dummy units | conv at tt 68 to 71 s instead of 90 s on the first extracted drawing |
+
+The extracted core itself costs time: conv at tt took 54 CPU seconds on the schematic and 68 on the extracted core, which splits every MOS finger into a device. The CI run of commit 4d2134d (both configurations, both planted faults, 103 Python tests) took 24.1 minutes on eight cores and 151 CPU minutes, of which the 63 conv runs are about 60, the three compress runs 26, the three wake runs 25 and the sweep 11.
