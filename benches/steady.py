@@ -251,6 +251,12 @@ def show(name, value):
     print(f"{name} = {value:.4f}")
 
 
+def print_cpu(started):
+    """CPU time of this script and its ngspice runs since started."""
+    children = os.times()
+    print(f"# cpu {children.children_user + children.children_system + time.process_time() - started:.0f} s")
+
+
 def drift_ok(point, tag):
     if abs(point["drift_db"]) > DRIFT_LIMIT_DB:
         print(f"# {tag}: gain drift {point['drift_db']:.3f} dB over {DRIFT_GAP * 1e9:.0f} ns voids its figures")
@@ -341,8 +347,7 @@ def main():
     except (BenchError, ToneError) as error:
         print(f"{args.bench}: {error}", file=sys.stderr)
         return 1
-    children = os.times()
-    print(f"# cpu {children.children_user + children.children_system + time.process_time() - started:.0f} s")
+    print_cpu(started)
     return 0
 
 

@@ -276,8 +276,7 @@ def main():
     except (BenchError, ToneError, WakeError) as error:
         print(f"wake: {error}", file=sys.stderr)
         return 1
-    children = os.times()
-    print(f"# cpu {children.children_user + children.children_system + time.process_time() - started:.0f} s")
+    steady.print_cpu(started)
     return 0
 
 
