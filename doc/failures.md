@@ -77,3 +77,11 @@ After the drift check moved to 1 ns, compress at tt and ff_hot lost its figures:
 ## The shorter wake bench stalled at ff_hot
 
 With the step left to the truncation error, the wake run stopped at ff_hot 2.5 ns into the run with 'timestep too small' in a mirror reference unit, whose emitter floats in power-down. That time is the CLK edge just after EN falls, where the bench holds 3 ps breakpoints so that the timer in Icarus never sees time step back. Moving those breakpoints by half a picosecond also cleared it, so the stall is numerical, and we took the cause away instead: CLK now stops 0.15 ns after EN falls, so no clock edge lands in the first nanoseconds of power-down. All three corners then ran, in 9 to 10 CPU minutes each.
+
+## The first drawing's supply lanes were too narrow
+
+The ground lanes beside the T1/T2 array were 0.5 um of Metal3 and each carried about 8 mA of emitter current to the bias channel, four times what that width allows for 11 years at 105 C, and the gnd pin sat on 2 um of Metal2. Nothing in DRC or LVS catches that. The ground now returns on 2.6 um TopMetal1 straps over the lanes and along the channel to the pin, with via arrays sized for their share of the current, and the vcc drop to the PMOS row was widened too. The RF nets moved by at most 0.013 fF.
+
+## Fewer MOS fingers broke LVS
+
+To cut simulation time we tried fewer fingers on the wide switches (the cascode bias switch from 10 to 4, its lower switch and the reference switch from 4 to 2, the level shifter's NMOS from 2 to 1). LVS then shorted three nets to gnd, because the layout script's strips and bars follow each device's finger positions. The fingers were put back, and the extraction still splits every finger into a device.
