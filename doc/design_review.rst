@@ -103,7 +103,7 @@ Review of the first cut
    * - C2
      - The worst of 20 mismatch samples leaked -23.0 dBm of LO at ff_hot.
      - serious
-     - The leakage was split by mismatch group at ff_hot with mm_ok=0 on the other devices. T1/T2 dominate (worst sample -22.3 dBm alone), T3/T4 follow (-33.4 dBm), and the biases and passives move nothing (-43.3 dBm against -44.6 dBm nominal). The bench's own false LO tone was removed, the layout was drawn mirror-symmetric and the centre tap resonated. One ohm of emitter degeneration per device and 32 units per device were tried and not kept (*Design failures*).
+     - The leakage was split by mismatch group at ff_hot with mm_ok=0 on the other devices. T1/T2 dominate (worst sample -22.3 dBm alone), T3/T4 follow (-33.4 dBm), and the biases and passives move nothing (-43.3 dBm against -44.6 dBm nominal). The bench's own false LO tone was removed, the layout was drawn mirror-symmetric and the centre tap resonated. One ohm of emitter degeneration per device was tried and not kept (*Design failures*). The worst sample at ff_hot is -26.3 dBm on the extracted core, short of the -27 dBm aim, and 32 units per T1/T2 device, which leaked 4.2 dB less on the schematic, is listed as the next step.
      - lo_leak row, 20 samples at every corner on the extracted core; the split with ``make mismatch-split``
    * - C3
      - CI took 52 to 64 minutes on eight cores and 306 CPU minutes, with each 87 ns wake run taking 33 to 43 CPU minutes.

@@ -90,11 +90,11 @@ The nominal run leaked -44.6 dBm. T1/T2 set the leakage, T3/T4 add a smaller par
 |---|---|---|---|
 | 600 fF at the tie, resonant centre tap, IF phase mended (schematic) | -24.5 | 7.20 dB | yes |
 | as above with 1 ohm rppd under each of T1 and T2 (schematic) | -24.9 | 6.20 dB | no |
-| 32 units a device for T1/T2, reference resistor doubled (schematic) | -28.7 | | no |
+| 32 units a device for T1/T2, reference resistor doubled (schematic) | -28.7 | | not yet |
 | mirror-symmetric drawn core, 35 pH primary and 444 fF centre tap (extracted) | -26.3 | 7.67 dB | yes |
 | as above with the reference resistor at 25 um instead of 22 um (extracted, tt only) | | 7.55 dB | no |
 
-Emitter degeneration barely moved the leakage, so the area mismatch does not reach the LO current through the junction's exponential alone. The 32-unit run leaked 4.2 dB less, but part of that is its lower current (its DC power at ff_hot was 39.7 mW against 50.9 mW), and the 32 extra HBTs would add about 40 % to the CPU time of every run, which CI cannot afford. Lowering the reference current by 12 % lowered the LO-on current by only 2.3 %, because the LO swing and not the idle bias sets the class-B current. The drawn core meets the -25 dBm limit at ff_hot with 1.3 dB to spare, short of the -27 dBm that we aimed at. The CI run quoted in the README gives the figures at every corner.
+Emitter degeneration barely moved the leakage, so the area mismatch does not reach the LO current through the junction's exponential alone. The 32-unit run leaked 4.2 dB less, but part of that is its lower current (its DC power at ff_hot was 39.7 mW against 50.9 mW). Its 21 runs took 1547 CPU seconds against 1495 for the 16-unit run, so the extra units cost little simulation time. Adopting them means redrawing both arrays and retuning the LO splitter and the balun to the new capacitances, which is the next step towards the -27 dBm that we aim at. Lowering the reference current by 12 % lowered the LO-on current by only 2.3 %, because the LO swing and not the idle bias sets the class-B current. The drawn core meets the -25 dBm limit at ff_hot with 1.3 dB to spare, short of the -27 dBm that we aimed at. The CI run quoted in the README gives the figures at every corner.
 
 ## The drawn core
 
@@ -125,7 +125,7 @@ So the drawn core costs about 4.5 dB of gain at the pre-layout sizes, almost all
 
 ## Crossings
 
-Each block's shortest bench (conv, loop and cascode) was run once at the crossings that the specification's ranges allow, with the extracted core, by `make crossings` (configuration studies/crossings.toml). Slow and cold is the ss_cold corner of every CI run.
+Each block's shortest bench (conv, loop and cascode) was run once at the crossings that the specification's ranges allow, with the extracted core, by the `signoff sim` runs that `make crossings` makes (configuration studies/crossings.toml). The drawn core was then the mirror-symmetric one before its supply straps were widened, which moved no RF net by more than 0.013 fF. Slow and cold is the ss_cold corner of every CI run.
 
 | Crossing | MOS, HBT / rppd, cmim | VCC | Temperature | cg (dB) | LO at RF (dBm) | DC power (mW) | Loop margin (deg) | Cascode margin (ohm) |
 |---|---|---|---|---|---|---|---|---|
@@ -184,7 +184,7 @@ The pdn bench reads 3.7 to 5.5 nA at 85 C with the LO and IF on, against 2 uA. W
 
 ## CPU time
 
-CI must pass within 120 minutes on a two-core machine, so the whole `.ci/run` is held to 200 CPU minutes. The first cut's CI run of commit d183e7a took 64 minutes on eight cores and 306 CPU minutes, with the three 87 ns wake runs at 33 to 43 CPU minutes each.
+CI must pass within 120 minutes on a two-core machine, so the whole `.ci/run` is held to 200 CPU minutes. A `.ci/run` of commit d183e7a, the first cut, took 64 minutes on eight cores and 306 CPU minutes, with the three 87 ns wake runs at 33 to 43 CPU minutes each.
 
 | Change | Effect |
 |---|---|
