@@ -109,7 +109,7 @@ The wake bench (`benches/wake.py`) takes the final gain from a settled run made 
 
 ## Open items
 
-Everything not met or not built yet is listed in `signoff/pending`, which CI prints with the sign-off. In short, the Verilog-A model, the timer's own bench, reset test and flow, and the model's and the logic's planted faults are not built yet, and READY still comes later than it needs to. The two planted faults that are built are caught: the second LO splitter capacitor landing on the wrong base (cg_typ) and the column lines of both arrays drawn one row short (LVS of the core).
+Everything not met or not built yet is listed in `signoff/pending`, which CI prints with the sign-off. In short, the Verilog-A model, the timer's own bench, reset test and flow, and the model's and the logic's planted faults are not built yet, READY still comes later than it needs to, and the worst LO-leakage sample at ff_hot meets its limit but not the -27 dBm that we aim at. The two planted faults that are built are caught: the second LO splitter capacitor landing on the wrong base (cg_typ) and the column lines of both arrays drawn one row short (LVS of the core).
 
 ## Documents
 
