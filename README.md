@@ -101,7 +101,7 @@ The limits are the specification's, copied unchanged into `signoff/upconverter.l
 | loop | beta-helper loop opened at the helper base, Middlebrook double injection, idle and LO-on bias | pm_deg | 6 s |
 | cascode | common-mode impedance on both sides of the T3/T4 emitters, 20 pH and 40 pH routes, LO-on bias | emit_re_min_ohm, margin_ohm | 9 s |
 
-That `.ci/run`, both configurations and the two planted faults included, took 24.1 minutes of wall time on eight cores and 151 CPU minutes (148.5 user and 2.6 system, from `time .ci/run`). The 63 conv runs are about 60 of those minutes. signoff starts the runs in the order of the locked rows, which list the longest benches first.
+That `.ci/run`, both configurations and the two planted faults included, took 24.1 minutes of wall time on eight cores and 151 CPU minutes (148.5 user and 2.6 system, from `time .ci/run`). A second clean-clone run, of commit 1a64012 (the same benches and circuits, docs aside), gave the same figures in 26.0 minutes and 167 CPU minutes (163.7 user and 2.8 system), with other work sharing the machine during part of it. The 63 conv runs are about 60 of those minutes. signoff starts the runs in the order of the locked rows, which list the longest benches first.
 
 The steady-state benches (conv, compress, sweep and trap) run through `benches/steady.py`. Each point is two ngspice runs of the same deck. The first runs 0.6 ns with the LO and IF on, at a 0.2 ps step, and fits the warming of every HBT unit over one IF period. The second starts with each unit's thermal node preset to its settled rise, at a 0.1 ps step, and compares the gain in two 0.5 ns windows, 0.25 ns and 1.25 ns after the start. A drift above 0.05 dB voids the point's figures. That limit over 1 ns is a little stricter on the preset error than 0.1 dB over 2 ns, since a preset error decays with the units' 4.9 ns time constant. A point that drifts is run once more from the same presets with 1.25 ns of settling, which the strongest drive of compress needs, and voids if it still drifts. The IF starts 4.5 deg early so that its coupling capacitors start at their steady-state charge. Tones are read by `tools/tones.py` over whole periods of every tone.
 
