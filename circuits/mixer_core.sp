@@ -76,10 +76,10 @@ xt4_15 out_n tie emit_n gnd npn13G2 Nx=1
 
 * Tied cascode bases
 * The route from the tie to C4 is an inductor outside the drawn core, between
-* its pins tie and vcas. ctie holds the bases at 140 GHz, so the common-mode LO
-* never reaches C4's damping resistor.
+* its pins tie and vcas. ctie holds the bases at 140 GHz, so little of the
+* common-mode LO reaches C4's damping resistor.
 xctie tie gnd cap_cmim w=20u l=20u $ 600 fF, 1.9 ohm at 140 GHz beside the bases
-xc4 vcas c4m cap_cmim w=18.2u l=18.2u $ 500 fF
+xc4 vcas c4m cap_cmim w=18.2u l=18.2u $ 500 fF, with xr4 the damping branch on vcas, 7 ohm at the 46 GHz resonance of the route with ctie
 xr4 c4m gnd gnd rppd w=10u l=0.5u $ 20 ohm damps the route against ctie and keeps the common-mode emitter resistance positive
 
 .ends mixer_core
