@@ -290,3 +290,53 @@ def test_wake_bench_outside_signoff_fails(tmp_path):
     assert done.returncode != 0
     assert "SIGNOFF_HEADER" in done.stderr
     assert " = " not in done.stdout
+
+
+# Nets inside the core
+
+SCHEMATIC_CORE = [".subckt core base_p vbias gnd", "xmix base_p gnd mixer_core", "xbias vbias gnd base_bias", ".ends core"]
+FLAT_CORE = [".subckt core base_p vbias gnd", "X12 xbias_xmirror_mid vbias gnd gnd npn13g2 nx=1", ".ends core"]
+
+
+def test_core_node_keeps_the_hierarchy_of_the_schematic():
+    assert steady.core_node(SCHEMATIC_CORE, "xbias.xmirror.mid") == "xdut.xcore.xbias.xmirror.mid"
+
+
+def test_core_node_flattens_for_the_extracted_core():
+    assert steady.core_node(FLAT_CORE, "xbias.xmirror.mid") == "xdut.xcore.xbias_xmirror_mid"
+
+
+def test_core_node_without_a_core_fails():
+    with pytest.raises(steady.BenchError, match="no core"):
+        steady.core_node([".subckt other a b", ".ends other"], "xbias.xmirror.mid")
+
+
+# Tie swing and forward base-collector voltage
+
+def steady_wave(base_p, base_n, coll_p, coll_n, tie_amplitude):
+    time = np.arange(0, 2.5e-9, 0.05e-12)
+    lo = np.sin(2 * np.pi * 140e9 * time)
+    wave = {"time": time, "i(vcc)": np.full_like(time, -15e-3), "i(vddl)": np.zeros_like(time),
+            "v(xdut.coll_p)": coll_p - 0.3 * lo, "v(xdut.coll_n)": coll_n - 0.3 * lo,
+            "v(xdut.base_p)": base_p + 0.2 * lo, "v(xdut.base_n)": base_n + 0.2 * lo,
+            "v(xdut.tie)": 1.6 + tie_amplitude * lo, "v(mid)": np.full_like(time, 0.8)}
+    wave["v(rf)"] = 0.1 * np.sin(2 * np.pi * 138e9 * time)
+    return wave
+
+
+SAVES = ["v(rf)", "i(vcc)", "i(vddl)", "v(xdut.coll_p)", "v(xdut.coll_n)", "v(mid)",
+         "v(xdut.base_p)", "v(xdut.base_n)", "v(xdut.tie)"]
+PARAMS = {"flo": 140e9, "fif": 2e9, "pif": -20.0}
+
+
+@pytest.mark.parametrize("sides", [(0.9, 0.8), (0.8, 0.9)])
+def test_forward_base_collector_voltage_takes_the_worse_side(monkeypatch, sides):
+    monkeypatch.setenv("SIGNOFF_VDD", "2.5")
+    monkeypatch.setenv("SIGNOFF_VDDL", "1.2")
+    wave = steady_wave(sides[0], sides[1], 0.7, 0.7, 0.04)
+    point = steady.point_figures(wave, PARAMS, SAVES, steady.SETTLE)
+    # base 0.9 + 0.2 against collector 0.7 - 0.3 at the same LO peak
+    assert point["vbc_fwd_max_v"] == pytest.approx(0.9 + 0.2 - 0.7 + 0.3, abs=2e-3)
+    assert point["tie_swing_v"] == pytest.approx(0.08, abs=1e-3)
+    assert point["pdc_mw"] == pytest.approx(37.5, rel=1e-6)
+    assert point["vce_ce_max_v"] == pytest.approx(1.0, abs=1e-3)
