@@ -194,4 +194,4 @@ CI must pass within 120 minutes on a two-core machine, so the whole `.ci/run` is
 | pdn: 2.5 ns of LO instead of 5 ns | 2.6 CPU minutes at tt instead of 6.8 (extracted core) |
 | drawn core redrawn without dummy units | conv at tt 68 to 71 s instead of 90 s on the first extracted drawing |
 
-The extracted core itself costs time: conv at tt took 54 CPU seconds on the schematic and 68 on the extracted core, which splits every MOS finger into a device. The CI run of commit 4d2134d (both configurations, both planted faults, 103 Python tests) took 24.1 minutes on eight cores and 151 CPU minutes, of which the 63 conv runs are about 60, the three compress runs 26, the three wake runs 25 and the sweep 11. A second run, of commit 1a64012, gave the same figures in 26.0 minutes and 167 CPU minutes while other work shared the machine, so we count on 150 to 170 CPU minutes for the whole run.
+The extracted core itself costs time: conv at tt took 54 CPU seconds on the schematic and 68 on the extracted core, which splits every MOS finger into a device. The CI run of commit 4d2134d (both configurations, both planted faults, 103 Python tests) took 24.1 minutes on eight cores and 151 CPU minutes, of which the 63 conv runs are about 60, the three compress runs 26, the three wake runs 25 and the sweep 11. A second run, of commit 1a64012, gave the same figures in 26.0 minutes and 167 CPU minutes while other work shared the machine, so we count on 150 to 175 CPU minutes for the whole run (a later run of commit 69a0bd8 took 173).
