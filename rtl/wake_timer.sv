@@ -8,10 +8,10 @@
 `timescale 1ns / 1ps
 
 module wake_timer #(
-    // READY rises on CLK edge READY_COUNT + 2 after EN, so at 5 ns READY
-    // comes 25 ns after EN at the earliest (EN just before an edge) and 30 ns
-    // at the latest (just after).
-    parameter int unsigned READY_COUNT = 4
+    // READY rises on CLK edge READY_COUNT + 2 after EN. At 5 ns that is 10 ns
+    // after EN at the earliest (EN just before an edge) and 15 ns at the latest
+    // (just after), against a gain that settles within 6.3 ns at every corner.
+    parameter int unsigned READY_COUNT = 1
 ) (
     input  logic clk,   // 200 MHz, stopped while en is low
     input  logic en,    // asynchronous enable, low clears all state
