@@ -1,0 +1,155 @@
+#!/usr/bin/env python3
+"""Behavioural model of the upconverter, fitted to the transistors at one corner and run against them."""
+
+import math
+import os
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+import steady  # noqa: E402
+from steady import BenchError, show  # noqa: E402
+from tools.model_fit import (FitError, PORT_VECTORS, fit, largest_error, oip3_dbm, read_drive,  # noqa: E402
+                             two_tone_spectrum)
+from tools.tones import ToneError, read_wrdata, tone_powers  # noqa: E402
+
+BASE = {"flo": 140e9, "fif": 2e9, "plo": 4.0}
+SMALL_DBM = -20.0
+
+# The compressed drive sits 0.7 dB under the input 1-dB point that the small-signal run's VCC
+# current predicts. Over the three corners that point moved about 1.25 dB per dB of current,
+# hence 25 log10. A fit nearer 1 dB of compression places the model's 1-dB point better, but
+# at ff_hot that run still drifts and is run again, which costs more CPU time than we have
+# (Recorded runs, Model fit level).
+TT_INPUT_P1DB_DBM = -7.1
+TT_SUPPLY_CURRENT = 14.95e-3
+BELOW_P1DB_DB = 0.7
+
+MODEL_STEP = "0.1p"
+MODEL_SETTLE = 0.25e-9
+SWEEP_START_DBM = -16.0
+SWEEP_STEP_DB = 0.5
+SWEEP_POINTS = 50
+TWO_TONE = (2.0e9, 2.1e9)
+TWO_TONE_WINDOW = 10e-9
+
+
+class ModelDeck:
+    def __init__(self, folder, parameters):
+        self.folder = folder
+        self.parameters = parameters
+        self.body = [line for line in steady.inline(ROOT / "benches" / "model.sp")[1:]
+                     if line.strip().lower() != ".end"]
+        self.supplies = {}
+        for name, key in (("vdd", "SIGNOFF_VDD"), ("vddl", "SIGNOFF_VDDL")):
+            if not os.environ.get(key):
+                raise BenchError(f"{key} must be set; run this bench through signoff")
+            self.supplies[name] = float(os.environ[key])
+
+    def wave(self, drive, tag, window=steady.WINDOW):
+        params = {**self.supplies, "fif2": TWO_TONE[1], "second": 0, **BASE, **drive}
+        lines = [f"model at {os.environ.get('SIGNOFF_CORNER', '?')}"]
+        lines += [f".param {key}={value:.10g}" for key, value in {**self.parameters, **params}.items()]
+        lines += self.body
+        lines += [".options reltol=1e-5", ".control", "set wr_singlescale", "set wr_vecnames", "save v(rf)",
+                  f"tran {MODEL_STEP} {MODEL_SETTLE + window:.6g} 0 {MODEL_STEP}",
+                  f"wrdata {tag}_wave.txt v(rf)", ".endc", ".end"]
+        steady.run_ngspice("\n".join(lines) + "\n", self.folder, tag)
+        return read_wrdata(self.folder / f"{tag}_wave.txt")
+
+    def tones(self, pif, tag):
+        """Conversion gain and LO power at the RF port."""
+        wave = self.wave({"pif": pif}, tag)
+        power = tone_powers(wave, "v(rf)", MODEL_SETTLE, steady.WINDOW, 50.0,
+                            {"rf": BASE["flo"] - BASE["fif"], "lo": BASE["flo"]})
+        return power["rf"] - pif, power["lo"]
+
+    def gain(self, pif, tag):
+        return self.tones(pif, tag)[0]
+
+
+def transistor_drive(deck, pif, tag):
+    point, wave = steady.steady_point(deck, dict(BASE, pif=pif), tag, extra_saves=PORT_VECTORS)
+    if not steady.drift_ok(point, tag):
+        raise BenchError(f"{tag}: the transistors' gain still drifts, so no model is fitted")
+    last = float(wave["time"][-1]) - steady.WINDOW
+    return point, read_drive(wave, last, steady.WINDOW, BASE["flo"], BASE["fif"])
+
+
+def model_op1db(model):
+    levels, gains = [-30.0], [model.gain(-30.0, "model_sweep_0")]
+    level = SWEEP_START_DBM
+    for number in range(1, SWEEP_POINTS):
+        levels.append(level)
+        gains.append(model.gain(level, f"model_sweep_{number}"))
+        if gains[0] - gains[-1] >= 1.0:
+            break
+        level += SWEEP_STEP_DB
+    return steady.compression_point(levels, gains)
+
+
+def model_oip3(model):
+    first, second = (BASE["flo"] - tone for tone in TWO_TONE)
+    wave = model.wave({"pif": SMALL_DBM, "fif": TWO_TONE[0], "fif2": TWO_TONE[1], "second": 1},
+                      "model_two_tone", TWO_TONE_WINDOW)
+    spectrum = two_tone_spectrum(wave, "v(rf)", MODEL_SETTLE, TWO_TONE_WINDOW, first, second)
+    for frequency, power in spectrum.items():
+        print(f"# two-tone: {frequency / 1e9:.1f} GHz {power:.2f} dBm")
+    return oip3_dbm(spectrum, first, second)
+
+
+def compressed_level(small):
+    current = small["supply_current"]
+    if not current > 0:
+        raise BenchError(f"the small-signal run draws {current * 1e3:.3f} mA from VCC")
+    return round(TT_INPUT_P1DB_DBM - BELOW_P1DB_DB + 25 * math.log10(current / TT_SUPPLY_CURRENT), 1)
+
+
+def run(folder):
+    deck = steady.Deck("conv", folder, "0.1p")
+    measured = {SMALL_DBM: transistor_drive(deck, SMALL_DBM, "small")}
+    compressed_dbm = compressed_level(measured[SMALL_DBM][1])
+    measured[compressed_dbm] = transistor_drive(deck, compressed_dbm, "compressed")
+    # A third drive, halfway in dB, is kept out of the fit. At the two fitted
+    # drives the model meets the transistors by construction, so only this one
+    # tests the tanh's shape.
+    held_out_dbm = round((SMALL_DBM + compressed_dbm) / 2, 1)
+    measured[held_out_dbm] = transistor_drive(deck, held_out_dbm, "held_out")
+    for pif, (point, _) in measured.items():
+        print(f"# transistors at {pif:.1f} dBm: cg {point['cg_db']:.3f} dB, LO at RF {point['lo_dbm']:.2f} dBm")
+
+    parameters = fit(measured[SMALL_DBM][1], measured[compressed_dbm][1], SMALL_DBM, compressed_dbm,
+                     BASE["flo"], BASE["fif"])
+    for name, value in parameters.items():
+        print(f"# fit: {name} {value:.6g}")
+
+    model = ModelDeck(folder, parameters)
+    gains = {}
+    for pif, tag in ((SMALL_DBM, "model_small"), (compressed_dbm, "model_compressed"), (held_out_dbm, "model_held_out")):
+        gains[pif], lo = model.tones(pif, tag)
+        print(f"# model at {pif:.1f} dBm: cg {gains[pif]:.3f} dB, "
+              f"{gains[pif] - measured[pif][0]['cg_db']:+.4f} dB from the transistors, LO at RF {lo:.2f} dBm")
+
+    show("cg_error_db", largest_error(gains, {pif: point["cg_db"] for pif, (point, _) in measured.items()}))
+    show("cg_error_held_out_db", abs(gains[held_out_dbm] - measured[held_out_dbm][0]["cg_db"]))
+    show("cg_db", gains[SMALL_DBM])
+    show("op1db_dbm", model_op1db(model))
+    show("oip3_dbm", model_oip3(model))
+
+
+def main():
+    started = time.process_time()
+    try:
+        run(Path(os.environ.get("SIGNOFF_DIR", ".")))
+    except (BenchError, FitError, ToneError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    steady.print_cpu(started)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
