@@ -5,7 +5,10 @@
 
 .subckt output_balun out_p out_n rf vcc gnd
 
-xtr out_p out_n ctap sec gnd xfmr_ct lp=35p ls=20p k=0.69 cw=8f f0=140e9 $ 35 pH primary resonates the T3/T4 collectors and the drawn out nets near 138 GHz
+* The 35 pH primary resonates the T3/T4 collectors and the drawn out nets near
+* 138 GHz. The 15 pH secondary matches the RF port with that primary. 12 pH
+* matched better still but let more of the mismatched LO through.
+xtr out_p out_n ctap sec gnd xfmr_ct lp=35p ls=15p k=0.69 cw=8f f0=140e9
 xcm sec rf cap_cmim w=12.8u l=12.8u $ 250 fF series arm of the match, and the DC block for the RF pad
 xlm rf gnd ind l=300p f0=140e9 $ shunt path to ground for the RF pad, large enough not to load the match
 xcct ctap gnd cap_cmim w=17.2u l=17.2u $ 444 fF resonates the common-mode inductance of the primary halves (lp/12, 2.9 pH) at 140 GHz
