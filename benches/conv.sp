@@ -28,8 +28,10 @@ ren sen en 100
 vclk sclk 0 pulse(0 {vddl} 0.1n 75p 75p 2.425n 5n)
 rclk sclk clk 50
 
-* Loads
-rrf rf 0 50
+* Loads. The RF load's source is silent but in the ports bench, where it
+* probes the RF port at frf with arf volts (peak, open circuit).
+rrf rf srf 50
+vrf srf 0 dc 0 sin(0 {arf} {frf} 0 0 0)
 cready ready 0 5f $ one gate of the receiving logic
 
 .end

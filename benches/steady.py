@@ -14,7 +14,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from tools.tones import ToneError, read_wrdata, tone_powers  # noqa: E402
+from tools.tones import ToneError, read_wrdata, tone_amplitudes, tone_powers  # noqa: E402
 
 # Thermal network of one npn13G2 unit (Nx = 1) in the kit's model
 RTH_UNIT = 3.26e3 * 4 ** 0.9
@@ -32,6 +32,11 @@ PRESET_STEP = "0.2p"
 DRIFT_GAP = 1e-9
 DRIFT_LIMIT_DB = 0.05
 LONG_SETTLE = 1.25e-9
+
+# RF probe of the ports bench, -20 dBm available from 50 ohm
+PROBE_VOLTS = 0.0632
+PORT_DRIFT = 0.01
+SILENT_PROBE = {"frf": 138e9, "arf": 0.0}
 
 
 class BenchError(Exception):
@@ -158,6 +163,7 @@ class Deck:
 
     def text(self, params, presets, stop, saves, data, step=None):
         step = step or self.maxstep
+        params = SILENT_PROBE | params
         lines = self.head + [f".param {key}={value}" for key, value in params.items()]
         lines += self.body[1:]
         lines += [f".ic v({node})={value:.6g}" for node, value in presets.items()]
@@ -209,23 +215,25 @@ def average(wave, name, t0):
     return float(np.mean(np.interp(grid, time_axis, wave[name])))
 
 
-def steady_point(deck, params, tag):
+def steady_point(deck, params, tag, extra_saves=None):
     """Figures of one drive, run again after a longer settle if the first run still drifts.
 
     Near compression the gain can still settle electrically after 0.25 ns (compress at
     -5 dBm drifted 0.07 dB over 1 ns, falling). The second run starts from the same
-    presets, and its figures void only if its own windows drift.
+    presets, and its figures void only if its own windows drift. With extra_saves,
+    those vectors are saved too and the last run's waveforms come back with the figures.
     """
     saves = ["v(rf)", "i(vcc)", "i(vddl)", "v(xdut.coll_p)", "v(xdut.coll_n)", f"v({deck.mid})",
-             "v(xdut.base_p)", "v(xdut.base_n)", "v(xdut.tie)"]
+             "v(xdut.base_p)", "v(xdut.base_n)", "v(xdut.tie)"] + list(extra_saves or [])
     presets = deck.presets(params, tag)
     for settle in (SETTLE, LONG_SETTLE):
-        point = point_figures(deck.settled(params, tag, saves, settle, presets), params, saves, settle)
+        wave = deck.settled(params, tag, saves, settle, presets)
+        point = point_figures(wave, params, saves, settle)
         if abs(point["drift_db"]) <= DRIFT_LIMIT_DB:
             break
         if settle < LONG_SETTLE:
             print(f"# {tag}: gain drift {point['drift_db']:.3f} dB, run again after {LONG_SETTLE * 1e9:.2f} ns of settling")
-    return point
+    return (point, wave) if extra_saves else point
 
 
 def point_figures(wave, params, saves, settle):
@@ -241,7 +249,8 @@ def point_figures(wave, params, saves, settle):
     forward = max(float(np.max(wave[f"v(xdut.base_{side})"][window] - wave[f"v(xdut.coll_{side})"][window]))
                   for side in "pn")
     tie = wave["v(xdut.tie)"][window]
-    point = {"cg_db": gain, "drift_db": gain - gain_first, "lo_dbm": power["lo"], "image_dbm": power["image"],
+    point = {"cg_db": gain, "drift_db": gain - gain_first, "rf_dbm": power["rf"], "lo_dbm": power["lo"],
+             "image_dbm": power["image"],
              "pdc_mw": pdc, "icc_ma": -average(wave, "i(vcc)", last) * 1e3, "vce_ce_max_v": vce,
              "vbc_fwd_max_v": forward, "tie_swing_v": float(np.max(tie) - np.min(tie))}
     return point
@@ -268,12 +277,15 @@ def bench_conv(deck, base):
     point = steady_point(deck, base, "conv")
     show("drift_db", point["drift_db"])
     if drift_ok(point, "conv"):
-        for name in ("cg_db", "lo_dbm", "image_dbm", "pdc_mw", "icc_ma", "vbc_fwd_max_v", "tie_swing_v"):
+        for name in ("cg_db", "rf_dbm", "lo_dbm", "image_dbm", "pdc_mw", "icc_ma", "vbc_fwd_max_v", "tie_swing_v"):
             show(name, point[name])
 
 
 def bench_compress(deck, base):
-    levels, points = [-30.0], []
+    # The sweep starts at conv's -20 dBm, at least 11 dB under the input
+    # compression point at every corner, where the gain read 0.013 dB under
+    # that at -30 dBm at tt.
+    levels, points = [-20.0], []
     for _ in range(12):
         params = dict(base, pif=levels[-1])
         point = steady_point(deck, params, f"compress_{len(points)}")
@@ -283,7 +295,7 @@ def bench_compress(deck, base):
         points.append(point)
         if points[0]["cg_db"] - point["cg_db"] >= 1.0:
             break
-        levels.append(levels[-1] + (10.0 if len(levels) == 1 else 3.0))
+        levels.append(levels[-1] + (6.0 if len(levels) == 1 else 3.0))
     show("vce_ce_max_v", max(point["vce_ce_max_v"] for point in points))
     show("op1db_dbm", compression_point(levels, [point["cg_db"] for point in points]))
     show("cg_small_db", points[0]["cg_db"])
@@ -330,8 +342,68 @@ def bench_trap(deck, base):
         show("remix_gain_db", plain["cg_db"] - trapped["cg_db"])
 
 
-BENCHES = {"conv": bench_conv, "compress": bench_compress, "sweep": bench_sweep, "trap": bench_trap}
-DECKS = {"conv": "conv", "compress": "conv", "sweep": "conv", "trap": "trap"}
+def reflection(port, source):
+    """Reflection coefficient of a port driven from a source resistance equal to the reference.
+
+    With the source's open-circuit phasor Vs behind R = Z0, the current into the
+    port is (Vs - V) / Z0, so (V - Z0 I) / (V + Z0 I) comes to 2 V / Vs - 1.
+    """
+    if abs(source) == 0 or not np.isfinite(source) or not np.isfinite(port):
+        raise BenchError("no source phasor to refer the reflection to")
+    return 2 * port / source - 1
+
+
+def port_reflections(wave, params, t0, ports=("if", "lo", "rf")):
+    """{port: reflection} of the IF (differential), LO and RF ports over one window."""
+    time_axis = wave["time"]
+    params = SILENT_PROBE | params
+    frequencies = {"if": float(params["fif"]), "lo": float(params["flo"]), "rf": float(params["frf"])}
+    found = {}
+    for port, (plus, minus, source_plus, source_minus) in {
+            "if": ("ifp", "ifn", "sifp", "sifn"), "lo": ("lo", None, "slo", None), "rf": ("rf", None, "srf", None)}.items():
+        if port not in ports:
+            continue
+        tone = {port: frequencies[port]}
+
+        def phasor(node):
+            if node is None:
+                return 0
+            if f"v({node})" not in wave:
+                raise BenchError(f"the waveform has no v({node})")
+            return tone_amplitudes(time_axis, wave[f"v({node})"], t0, WINDOW, tone)[port]
+
+        found[port] = reflection(phasor(plus) - phasor(minus), phasor(source_plus) - phasor(source_minus))
+    return found
+
+
+def bench_ports(deck, base):
+    """IF and LO reflections at the conv drive, RF at 138 GHz with the IF off and the LO on.
+
+    The RF port is probed with the IF off because the converted tone lands on the
+    probe's frequency. The LO-pumped state is the same, so the port sees the
+    impedance it has in operation.
+    """
+    saves = ["v(ifp)", "v(ifn)", "v(sifp)", "v(sifn)", "v(lo)", "v(slo)", "v(rf)", "v(srf)"]
+    found = {}
+    for tag, params, ports in (("ports_if", base, ("if", "lo")),
+                               ("ports_rf", dict(base, pif=-200.0, arf=PROBE_VOLTS), ("rf",))):
+        wave = deck.settled(params, tag, saves)
+        first = port_reflections(wave, params, SETTLE, ports)
+        last = port_reflections(wave, params, SETTLE + DRIFT_GAP, ports)
+        for port in ports:
+            change = abs(last[port] - first[port])
+            print(f"# {port}: reflection {last[port]:.4f}, moved {change:.4f} over {DRIFT_GAP * 1e9:.0f} ns")
+            if change > PORT_DRIFT:
+                raise BenchError(f"the {port} reflection moved {change:.4f} over {DRIFT_GAP * 1e9:.0f} ns")
+            found[port] = last[port]
+    show("if_s11_db", 20 * math.log10(abs(found["if"])))
+    show("lo_s11_db", 20 * math.log10(abs(found["lo"])))
+    show("rf_s22_db", 20 * math.log10(abs(found["rf"])))
+
+
+BENCHES = {"conv": bench_conv, "compress": bench_compress, "sweep": bench_sweep, "trap": bench_trap,
+           "ports": bench_ports}
+DECKS = {"conv": "conv", "compress": "conv", "sweep": "conv", "trap": "trap", "ports": "conv"}
 
 
 def main():

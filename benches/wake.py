@@ -22,14 +22,17 @@ DRIVE = {"flo": FLO, "fif": FIF, "pif": PIF, "plo": 4.0}
 
 EDGE1 = 10e-9
 EDGE2 = 40e-9
+# EN ramps start 60 ps before edge1 and 60 ps after edge2 (75 ps ramps against
+# CLK's 75 ps), so burst 1 gives the earliest READY and burst 2 the latest.
+EN_SHIFT = (-60e-12, 60e-12)
 LO_LEAD = 1.0e-9
 # The held LO starts once CLK has stopped, because an LO on across the last CLK
 # edge of operation stalls ngspice (timestep too small in the mirror's cascode unit).
 LO_HELD_FROM = 2.7e-9
-TRACES = (7.75e-9, 5.75e-9)
+TRACES = (7.75e-9, 5.85e-9)
 TRACE_MAX = 24e-9
 TRACE_MORE = 4e-9
-READY_WAIT = 27e-9
+READY_WAIT = 17e-9
 # The settled run takes 0.2 ps, not conv's 0.1 ps. The trace's own step reads the
 # gain as a 0.2 ps run does, 0.18 dB under a 0.1 ps run, and the band is relative.
 MAXSTEP = "0.2p"
@@ -54,10 +57,10 @@ def timeline(traces, held=False):
     With held, the LO stays on from early power-down to the end of burst 2's trace.
     """
     lo2_off = EDGE2 + traces[1]
+    edges = {"edge1": EDGE1, "edge2": EDGE2, "en1": EDGE1 + EN_SHIFT[0], "en2": EDGE2 + EN_SHIFT[1]}
     if held:
-        return DRIVE | {"edge1": EDGE1, "edge2": EDGE2, "lo_lead": EDGE1 - 60e-12 - LO_HELD_FROM,
-                        "lo1_off": lo2_off, "lo2_off": lo2_off}
-    return DRIVE | {"edge1": EDGE1, "edge2": EDGE2, "lo_lead": LO_LEAD, "lo1_off": EDGE1 + traces[0], "lo2_off": lo2_off}
+        return DRIVE | edges | {"lo_lead": edges["en1"] - LO_HELD_FROM, "lo1_off": lo2_off, "lo2_off": lo2_off}
+    return DRIVE | edges | {"lo_lead": LO_LEAD, "lo1_off": EDGE1 + traces[0], "lo2_off": lo2_off}
 
 
 # Measurement
@@ -123,7 +126,7 @@ def measure(wave, vddl, final, stops):
         if after.size == 0 or (number + 1 < len(enables) and after[0] > enables[number + 1]):
             raise WakeError(f"READY never rose in burst {number + 1}")
         bursts.append({"enable": start, "wake": wake, "held": held, "ready": after[0] - start,
-                       "lead": clock_lead(start, clocks), "last_db": gains[-1]})
+                       "lead": clock_lead(start, clocks), "last_db": gains[-1], "ends": ends - start, "gains": gains})
     return bursts
 
 
@@ -132,7 +135,8 @@ def summary(bursts):
     if late:
         raise WakeError(f"burst {late[0]} never comes within {WITHIN_DB} dB of the final gain")
     return {"t_wake_ns": max(burst["wake"] for burst in bursts) * 1e9,
-            "ready_margin_ns": min(burst["ready"] - burst["wake"] for burst in bursts) * 1e9}
+            "ready_margin_ns": min(burst["ready"] - burst["wake"] for burst in bursts) * 1e9,
+            "ready_latest_ns": max(burst["ready"] for burst in bursts) * 1e9}
 
 
 def short_traces(bursts):
@@ -155,14 +159,14 @@ def longer_traces(traces, bursts):
 # Runs
 
 def lo_windows(params):
-    return [(params["edge1"] - 110e-12 - params["lo_lead"], params["lo1_off"] + 50e-12),
-            (params["edge2"] - 110e-12 - params["lo_lead"], params["lo2_off"] + 50e-12)]
+    return [(params["en1"] - 50e-12 - params["lo_lead"], params["lo1_off"] + 50e-12),
+            (params["en2"] - 50e-12 - params["lo_lead"], params["lo2_off"] + 50e-12)]
 
 
 def logic_transitions(params, stop):
     """Start times of every EN and CLK ramp, the CLK only while its gate is on."""
     edge1, edge2 = params["edge1"], params["edge2"]
-    enables = [0.2e-9, CLK_STOP, edge1 - 60e-12, edge2 - 2.06e-9, edge2 - 60e-12]
+    enables = [0.2e-9, CLK_STOP, params["en1"], edge2 - 2.06e-9, params["en2"]]
     running = [(0.0, CLK_STOP), (edge1 - 0.45e-9, edge2 - 2.1e-9), (edge2 - 0.45e-9, stop)]
     clocks = [period * CLK_PERIOD + shift for period in range(int(stop / CLK_PERIOD) + 1) for shift in (0.0, CLK_PERIOD / 2)]
     return sorted(enables + [edge for edge in clocks if any(first <= edge < last for first, last in running)])
@@ -208,7 +212,7 @@ def wake_deck(deck, params, stop, saves, data):
 def wake_run(deck, params, tag):
     saves = ["v(rf)", "v(en)", "v(clk)", "v(ready)", "v(xdut.coll_p)", "v(xdut.coll_n)", f"v({deck.mid})",
              "v(xdut.vcas)"]
-    stop = params["edge2"] + READY_WAIT
+    stop = max(params["edge2"] + READY_WAIT, params["lo2_off"] + 0.5e-9)
     run_ngspice(wake_deck(deck, params, stop, saves, f"{tag}_wave.txt"), deck.folder, tag)
     wave = read_wrdata(deck.folder / f"{tag}_wave.txt")
     vce = max(float(np.max(vector(wave, name))) for name in saves[4:7])
@@ -232,8 +236,17 @@ def report(bursts):
             settled = f"gain not within {WITHIN_DB} dB by the end of its trace"
         else:
             settled = f"gain within {WITHIN_DB} dB after {burst['wake'] * 1e9:.2f} ns and held {burst['held'] * 1e9:.2f} ns"
-        print(f"# burst {number + 1}: EN at {burst['enable'] * 1e9:.3f} ns, {burst['lead'] * 1e12:.0f} ps before CLK, "
+        print(f"# burst {number + 1}: EN at {burst['enable'] * 1e9:.3f} ns, {burst['lead'] * 1e12:.0f} ps before the next CLK edge, "
               f"{settled}, READY after {burst['ready'] * 1e9:.2f} ns, last window {burst['last_db']:.2f} dB")
+
+
+def write_traces(path, bursts, final):
+    """Gain of every window against its end after EN, for the datasheet's wake-up plot."""
+    lines = ["burst,after_en_ns,gain_db,final_db,ready_ns"]
+    for number, burst in enumerate(bursts):
+        lines += [f"{number + 1},{end * 1e9:.4f},{gain:.4f},{final:.4f},{burst['ready'] * 1e9:.4f}"
+                  for end, gain in zip(burst["ends"], burst["gains"])]
+    path.write_text("\n".join(lines) + "\n")
 
 
 def main():
@@ -268,6 +281,7 @@ def main():
             print(f"# burst {late[0]} settled late in its trace, so the run repeats with traces of "
                   f"{traces[0] * 1e9:.2f} and {traces[1] * 1e9:.2f} ns")
         if settled:
+            write_traces(folder / "wake_trace.csv", bursts, point["cg_db"])
             show("cg_final_db", point["cg_db"])
             show("vce_ce_max_v", max(vce, point["vce"]))
             show("vcas_max_v", max(vcas, point["vcas"]))

@@ -21,17 +21,19 @@ rifn sifn ifn 50
 * settled run. WAKE_LO_HELD=1 keeps the LO on from early power-down to the end
 * of burst 2's trace, which shows how far the gaps move the wake-up figures.
 vlosine losine 0 dc 0 sin(0 {sqrt(0.4*10**(plo/10))} {flo} 0 0 0)
-vlo1 logate1 0 pwl(0 0 {edge1-60p-lo_lead-50p} 0 {edge1-60p-lo_lead} 1 {lo1_off} 1 {lo1_off+50p} 0)
-vlo2 logate2 0 pwl(0 0 {edge2-60p-lo_lead-50p} 0 {edge2-60p-lo_lead} 1 {lo2_off} 1 {lo2_off+50p} 0)
+vlo1 logate1 0 pwl(0 0 {en1-lo_lead-50p} 0 {en1-lo_lead} 1 {lo1_off} 1 {lo1_off+50p} 0)
+vlo2 logate2 0 pwl(0 0 {en2-lo_lead-50p} 0 {en2-lo_lead} 1 {lo2_off} 1 {lo2_off+50p} 0)
 blo slo 0 v = v(losine) * min(1, v(logate1) + v(logate2))
 rlo slo lo 50
 
 * EN from 100 ohm: high at the operating point, low from 0.2 ns, then two
-* bursts 2 ns apart, each crossing mid-rail 60 ps before the CLK edge at edge1
-* or edge2
+* bursts 2 ns apart. The first rises from en1 and crosses mid-rail 60 ps before
+* the CLK edge at edge1, which gives the earliest READY. The second rises from
+* en2 and crosses 60 ps after the CLK edge at edge2, so the timer waits a whole
+* period more and READY comes at its latest.
 ven sen 0 pwl(0 {vddl} 0.2n {vddl} 0.275n 0
-+ {edge1-60p} 0 {edge1+15p} {vddl} {edge2-2.06n} {vddl} {edge2-1.985n} 0
-+ {edge2-60p} 0 {edge2+15p} {vddl})
++ {en1} 0 {en1+75p} {vddl} {edge2-2.06n} {vddl} {edge2-1.985n} 0
++ {en2} 0 {en2+75p} {vddl})
 ren sen en 100
 
 * CLK at 200 MHz from 50 ohm, stopped while EN is low. The gate moves while

@@ -201,6 +201,7 @@ def test_measure_picks_the_slower_burst_in_either_order(settles):
     assert [burst["wake"] for burst in bursts] == pytest.approx([settle + 0.5e-9 for settle in settles], abs=1e-12)
     assert figures["t_wake_ns"] == pytest.approx(2.5, abs=1e-3)
     assert figures["ready_margin_ns"] == pytest.approx(5 - 2.5, abs=1e-3)
+    assert figures["ready_latest_ns"] == pytest.approx(5, abs=1e-3)
 
 
 @pytest.mark.parametrize("readies", [(4e-9, 5e-9), (5e-9, 4e-9)])
@@ -208,6 +209,7 @@ def test_measure_takes_the_smaller_margin_in_either_order(readies):
     bursts = wake.measure(two_bursts((1e-9, 1e-9), readies), VDDL, 9.0, [5e-9, 13e-9])
     assert [burst["ready"] for burst in bursts] == pytest.approx(readies, abs=1e-12)
     assert wake.summary(bursts)["ready_margin_ns"] == pytest.approx(4 - 1.5, abs=1e-3)
+    assert wake.summary(bursts)["ready_latest_ns"] == pytest.approx(5, abs=1e-3)
 
 
 def test_margin_is_negative_when_ready_comes_before_the_gain():
@@ -275,8 +277,8 @@ def test_guard_keeps_out_of_the_lo_windows_and_covers_the_timer_edges():
 def test_lo_windows_open_a_lead_before_each_en_rise():
     params = wake.timeline((5e-9, 4e-9))
     windows = wake.lo_windows(params)
-    for (first, last), edge, trace in zip(windows, (wake.EDGE1, wake.EDGE2), (5e-9, 4e-9)):
-        assert edge - 60e-12 - first == pytest.approx(wake.LO_LEAD + 50e-12)
+    for (first, last), edge, shift, trace in zip(windows, (wake.EDGE1, wake.EDGE2), wake.EN_SHIFT, (5e-9, 4e-9)):
+        assert edge + shift - first == pytest.approx(wake.LO_LEAD + 50e-12)
         assert last == pytest.approx(edge + trace + 50e-12)
     held = wake.lo_windows(wake.timeline((5e-9, 4e-9), held=True))
     assert held[0][0] == pytest.approx(wake.LO_HELD_FROM - 50e-12)
@@ -340,3 +342,66 @@ def test_forward_base_collector_voltage_takes_the_worse_side(monkeypatch, sides)
     assert point["tie_swing_v"] == pytest.approx(0.08, abs=1e-3)
     assert point["pdc_mw"] == pytest.approx(37.5, rel=1e-6)
     assert point["vce_ce_max_v"] == pytest.approx(1.0, abs=1e-3)
+
+
+# Port reflections
+
+def driven_port(load, z0, time, frequency, amplitude=0.1, phase=0.3):
+    """Source and port voltages of a load (complex ohms) driven from z0 through its resistance."""
+    source = amplitude * np.exp(1j * phase)
+    return waveform(source, time, frequency), waveform(source * load / (load + z0), time, frequency)
+
+
+def waveform(phasor, time, frequency):
+    return np.real(phasor * np.exp(2j * np.pi * frequency * time))
+
+
+@pytest.mark.parametrize("load, expected", [(50.0, 0.0), (150.0, 0.5), (50.0 / 3, -0.5), (50j, 1j)])
+def test_reflection_of_a_known_load(load, expected):
+    time = np.arange(0, 1e-9, 0.05e-12)
+    source, port = driven_port(load, 50.0, time, 138e9)
+    wave = {"time": time, "v(rf)": port, "v(srf)": source}
+    found = steady.port_reflections(wave | {f"v({node})": port for node in ("ifp", "lo")} |
+                                    {f"v({node})": source for node in ("sifp", "slo")} |
+                                    {"v(ifn)": 0 * time, "v(sifn)": 0 * time},
+                                    {"fif": 2e9, "flo": 140e9, "frf": 138e9}, 0.25e-9)
+    assert found["rf"] == pytest.approx(expected, abs=1e-3)
+
+
+def test_differential_reflection_takes_both_legs():
+    time = np.arange(0, 1e-9, 0.5e-12)
+    # 200 ohm across the legs from 2 x 50 ohm reflects 1/3. A common-mode part on
+    # the legs moves what either leg would read alone, but not the difference.
+    source, port = driven_port(200.0, 100.0, time, 2e9)
+    common, source_common = waveform(0.03j, time, 2e9), waveform(0.06, time, 2e9)
+    wave = {"time": time, "v(ifp)": common + port / 2, "v(ifn)": common - port / 2,
+            "v(sifp)": source_common + source / 2, "v(sifn)": source_common - source / 2,
+            "v(lo)": port, "v(slo)": source, "v(rf)": port, "v(srf)": source}
+    found = steady.port_reflections(wave, {"fif": 2e9, "flo": 2e9, "frf": 2e9}, 0.25e-9)
+    assert found["if"] == pytest.approx(1 / 3, abs=1e-3)
+    one_leg = steady.port_reflections(dict(wave, **{"v(ifn)": 0 * time, "v(sifn)": 0 * time}),
+                                      {"fif": 2e9, "flo": 2e9, "frf": 2e9}, 0.25e-9, ("if",))
+    assert abs(one_leg["if"] - 1 / 3) > 0.1
+
+
+def test_reflection_without_a_source_fails():
+    with pytest.raises(steady.BenchError, match="no source phasor"):
+        steady.reflection(0.1, 0.0)
+
+
+def test_reflection_without_a_probe_vector_fails():
+    time = np.arange(0, 1e-9, 0.5e-12)
+    with pytest.raises(steady.BenchError, match="no v\\(srf\\)"):
+        steady.port_reflections({"time": time, "v(rf)": time, "v(ifp)": time, "v(ifn)": time, "v(sifp)": time + 1,
+                                 "v(sifn)": time, "v(lo)": time, "v(slo)": time + 1},
+                                {"fif": 2e9, "flo": 140e9, "frf": 138e9}, 0.25e-9)
+
+
+def test_wake_traces_are_written_per_burst(tmp_path):
+    bursts = wake.measure(two_bursts((1e-9, 2e-9), (5e-9, 4e-9)), VDDL, 9.0, [5e-9, 13e-9])
+    wake.write_traces(tmp_path / "trace.csv", bursts, 9.0)
+    rows = [line.split(",") for line in (tmp_path / "trace.csv").read_text().splitlines()[1:]]
+    assert {row[0] for row in rows} == {"1", "2"}
+    second = [row for row in rows if row[0] == "2"]
+    assert float(second[0][1]) == pytest.approx(0.5, abs=1e-3)
+    assert float(second[0][4]) == pytest.approx(4.0, abs=1e-3)
