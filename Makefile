@@ -6,7 +6,7 @@ CORNER ?= tt
 
 include rtl/rtl.mk
 
-.PHONY: all test pytest signoff conv bench tables mismatch mismatch-split crossings compress-cold step-compare gds layout-png clean
+.PHONY: all test pytest signoff conv bench flow plots tables mismatch mismatch-split crossings compress-cold step-compare gds layout-png clean
 
 all: rtl
 
@@ -21,11 +21,27 @@ bench: rtl
 pytest:
 	python3 -m pytest -q tests
 
-signoff: rtl gds
+signoff: rtl gds model
 	$(SIGNOFF) run signoff/core.toml
 	$(SIGNOFF) run $(CONFIG)
 
-test: pytest signoff
+test: pytest signoff plots
+
+# Behavioural model, compiled for ngspice
+.PHONY: model
+model: build/model/upconverter.osdi
+
+build/model/upconverter.osdi: model/upconverter.va
+	mkdir -p build/model
+	openvaf $< -o $@
+
+# Wake-up timer through the stock OpenROAD flow, in build/flow
+flow:
+	bash flow/run.sh
+
+# Datasheet plots from the last signoff run, into build/plots
+plots:
+	python3 tools/plots.py --run build/signoff/upconverter/spec --out build/plots
 
 # Layout of the drawn core, and its picture for the docs
 gds:
