@@ -123,8 +123,8 @@ Review of the first cut
    * - C6
      - READY comes 25 to 30 ns after EN while the gain settles within 5 ns.
      - minor
-     - Open. The READY count is chosen with the timer's own bench.
-     - pending
+     - READY_COUNT is 1, so READY rises on the third CLK edge after EN, 10 to 15 ns after it at 200 MHz. The wake bench's second burst raises EN 60 ps after a CLK edge, which gives the latest READY, and its first burst 60 ps before one, which gives the earliest. On the extracted core READY came 10.20 ns and 15.08 ns after EN at ss_cold, where the gain settled within 6.25 ns, so the smallest margin is 3.9 ns.
+     - ready row and the project's ready_latest row (wake bench, every corner), and the timer bench with the same count
 
 Review of the plan for the drawn core
 -------------------------------------
@@ -161,6 +161,6 @@ Review of the plan for the drawn core
    * - D5
      - A fault planted in the drawn core's schematic is never simulated once the core has a layout, and a layout patch without a build leaves the GDS as it was.
      - serious
-     - The layout fault patches layout/core.py and rebuilds the GDS with ``make gds``. The model's circuit fault will go into a block that stays schematic.
-     - faults check of signoff/core.toml
+     - The layout fault patches layout/core.py and rebuilds the GDS with ``make gds``. The model's circuit fault is a slip in the output balun, which stays schematic, and it moves the model's fitted compression.
+     - faults check of both configurations
 

@@ -85,3 +85,7 @@ The ground lanes beside the T1/T2 array were 0.5 um of Metal3 and each carried a
 ## Fewer MOS fingers broke LVS
 
 To cut simulation time we tried fewer fingers on the wide switches (the cascode bias switch from 10 to 4, its lower switch and the reference switch from 4 to 2, the level shifter's NMOS from 2 to 1). LVS then shorted three nets to gnd, because the layout script's strips and bars follow each device's finger positions. The fingers were put back, and the extraction still splits every finger into a device.
+
+## The RF port sat at 101 ohm
+
+The first ports bench read the RF port at 101 + j13 ohm at 138 GHz with the LO on (S22 -9.2 dB at tt). The balun's 20 pH secondary had been chosen with the 60 pH primary of the schematic core, and retuning the primary to 35 pH for the drawn core had left the turns ratio too high. The secondary is now 15 pH, which brings the port to 74 + j12 ohm (-13.3 dB) and adds 0.4 dB of gain (*Recorded runs*, Output transformer).

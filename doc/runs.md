@@ -168,7 +168,44 @@ At ff_hot on the extracted core, the new bench first stalled at the CLK edge 2.5
 
 ## IF match
 
-A 1 ns run of the conv deck at tt, with the IF port voltages saved, gives a differential input impedance of 129 - j65 ohm at 2 GHz with the LO on, so S11 is -10.5 dB against 100 ohm. The 8 pF coupling capacitors and the base capacitance make up most of the reactance. This is not a bench yet.
+A 1 ns run of the conv deck at tt, with the IF port voltages saved, gives a differential input impedance of 129 - j65 ohm at 2 GHz with the LO on, so S11 is -10.5 dB against 100 ohm. The 8 pF coupling capacitors and the base capacitance make up most of the reactance. The ports bench now reads it in CI.
+
+## Output transformer
+
+The ports bench found the RF port mismatched with the 20 pH secondary. The two new secondaries were run by `signoff sim` in scratch copies of the tree, with the extracted core: ports and conv at tt, conv with 20 mismatch samples at ff_hot, and for 12 pH also compress at ff_hot and sweep at tt. The 20 pH row takes its port figures from the first ports run and the rest from the CI run of commit 69a0bd8.
+
+| Secondary | RF port at 138 GHz, tt | S22 | cg at tt | LO, worst of 20 at ff_hot | OP1dB at ff_hot | Largest VCE over drive, ff_hot | 3-dB band at tt |
+|---|---|---|---|---|---|---|---|
+| 20 pH (before) | 101 + j13 ohm | -9.2 dB | 7.67 dB | -26.3 dBm | +1.31 dBm | 1.49 V | 118.5 to 158.4 GHz |
+| 15 pH (kept) | 74 + j12 ohm | -13.3 dB | 8.11 dB | -25.8 dBm | | | |
+| 12 pH | 59 + j10 ohm | -18.3 dB | 8.32 dB | -25.6 dBm | +1.89 dBm | 1.49 V | 123.5 to 153.5 GHz |
+
+A better match delivers more of the differential current to the load, and the LO that mismatch leaves in the differential current rises with the gain. We kept 15 pH, which matches the port to -13 dB and gives up 0.5 dB of the LO-leakage margin, where 12 pH would have given up 0.7 dB and narrowed the band. The CI run quoted in the README has the figures of the 15 pH secondary at every corner.
+
+## Model fit level
+
+The model's limiting voltage is fitted at one compressed drive, so the level of that drive sets how well the model's compression follows the transistors'. These runs were made by `signoff sim` of the model bench with the extracted core, while the balun still had its 20 pH secondary and before the bench had its third drive.
+
+| Compressed drive | Compression there (ss_cold / tt / ff_hot) | Model 1-dB point less the compress bench's | Model OIP3 (ss_cold / tt / ff_hot) | CPU at ff_hot |
+|---|---|---|---|---|
+| fixed -7 dBm | 1.96 / - / 0.31 dB | -1.4 / - / +3.8 dB | | |
+| about 1 dB, from the VCC current | 1.10 / 1.05 / 1.10 dB | within 0.16 dB | 6.8 / 9.1 / 11.1 dBm | 273 to 324 s |
+| about 0.75 dB, from the VCC current (kept) | 0.81 / 0.71 / 0.73 dB | +0.51 / +0.97 / +1.10 dB | 7.5 / 10.1 / 12.2 dBm | 187 s |
+
+At 1 dB of compression the ff_hot run still drifted by 0.06 to 0.07 dB and was run again with the longer settle, so the bench keeps the 0.75 dB level for its CPU time, and its OIP3 reads about 1 dB high.
+
+## Remixing
+
+The trap bench compares the macro with a copy that has a 2 GHz trap at each interstage node, so T3/T4 receive no IF current to mix again. The stretch row asks for 4 dB of gain over the trapped copy, and the extracted core gives 1.20 dB at tt. The interstage line between the pairs is the one element that sets how the LO and IF currents arrive at the T3/T4 emitters, so the three attempts varied it. Each ran the trap bench at tt on the extracted core by `signoff sim` in a scratch copy of the tree, with the same line in the macro and in the trapped copy, while the balun still had its 20 pH secondary.
+
+| Interstage line | Gain without the trap (dB) | Gain with the trap (dB) | Remixing gain (dB) | CPU (s) |
+|---|---|---|---|---|
+| 50 ohm, 0.5 ps (the macro, CI run of commit 69a0bd8) | 7.66 | 6.46 | 1.20 | 150 |
+| 50 ohm, 1.0 ps | 4.59 | 2.68 | 1.91 | 146 |
+| 50 ohm, 2.0 ps | 0.43 | -0.96 | 1.39 | 217 |
+| 70 ohm, 0.5 ps | 7.27 | 4.56 | 2.71 | 230 |
+
+A longer or more inductive line raises the share that remixing adds, but every variant lowers the plain gain, and none reaches 4 dB. In the quasi-static limit T3 passes T1's current unchanged, and at these sizes the charge stored in T3/T4 adds little, so we keep the 0.5 ps line for its gain. The stretch row stays printed as missed with 1.20 dB.
 
 ## Power-down current
 
