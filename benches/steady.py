@@ -295,7 +295,7 @@ def bench_compress(deck, base):
         points.append(point)
         if points[0]["cg_db"] - point["cg_db"] >= 1.0:
             break
-        levels.append(levels[-1] + (6.0 if len(levels) == 1 else 3.0))
+        levels.append(levels[-1] + (9.0 if len(levels) == 1 else 3.0))
     show("vce_ce_max_v", max(point["vce_ce_max_v"] for point in points))
     show("op1db_dbm", compression_point(levels, [point["cg_db"] for point in points]))
     show("cg_small_db", points[0]["cg_db"])
