@@ -12,6 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from tools.model_fit import (FitError, compression_ratio, fit, largest_error, limit_voltage, oip3_dbm,  # noqa: E402
+                             shunt_elements,
                              read_drive, two_tone_spectrum)
 
 FLO, FIF = 140e9, 2e9
@@ -231,3 +232,14 @@ def test_a_product_lost_in_the_noise_fails():
     spectrum = {138.0e9: -12.0, 137.9e9: -12.0, 138.1e9: -130.0, 137.8e9: -56.0}
     with pytest.raises(FitError, match="resolves"):
         oip3_dbm(spectrum, 138.0e9, 137.9e9)
+
+
+def test_shunt_elements_of_known_admittances():
+    omega = 2 * math.pi * 140e9
+    assert shunt_elements(0.02 + 1j * omega * 10e-15, 140e9, "lo") == pytest.approx((0.02, 10e-15, 0.0))
+    assert shunt_elements(0.02 - 1j / (omega * 200e-12), 140e9, "lo") == pytest.approx((0.02, 0.0, 200e-12))
+
+
+def test_an_active_port_fails():
+    with pytest.raises(FitError, match="not passive"):
+        shunt_elements(-0.01 + 0.001j, 2e9, "if")

@@ -83,6 +83,11 @@ def test_reset_with_no_samples_fails():
         timer.read_reset("timer_reset summary: samples = 0, unknowns = 0\n")
 
 
+def test_more_unknowns_than_samples_fail():
+    with pytest.raises(timer.TimerError, match="unknowns out of"):
+        timer.read_reset("timer_reset summary: samples = 7, unknowns = 15680\n")
+
+
 # Tools
 
 def test_missing_tool_fails(tmp_path):
