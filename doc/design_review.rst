@@ -123,7 +123,7 @@ Review of the first cut
    * - C6
      - READY comes 25 to 30 ns after EN while the gain settles within 5 ns.
      - minor
-     - READY_COUNT is 1, so READY rises on the third CLK edge after EN, 10 to 15 ns after it at 200 MHz. The wake bench's second burst raises EN 60 ps after a CLK edge, which gives the latest READY, and its first burst 60 ps before one, which gives the earliest. On the extracted core READY came 10.20 ns and 15.08 ns after EN at ss_cold, where the gain settled within 6.25 ns, so the smallest margin is 3.9 ns.
+     - READY_COUNT is 1, so READY rises on the third CLK edge after EN, 10 to 15 ns after it at 200 MHz. The wake bench's second burst raises EN 60 ps after a CLK edge, which gives the latest READY, and its first burst 60 ps before one, which gives the earliest. In the CI run that the README quotes, READY came 10.20 ns and 15.08 ns after EN at ss_cold on the extracted core, where the gain settled within 6.25 ns, so the smallest margin is 3.95 ns.
      - ready row and the project's ready_latest row (wake bench, every corner), and the timer bench with the same count
 
 Review of the plan for the drawn core

@@ -196,7 +196,7 @@ At 1 dB of compression the ff_hot run still drifted by 0.06 to 0.07 dB and was r
 
 ## Remixing
 
-The trap bench compares the macro with a copy that has a 2 GHz trap at each interstage node, so T3/T4 receive no IF current to mix again. The stretch row asks for 4 dB of gain over the trapped copy, and the extracted core gives 1.20 dB at tt. The interstage line between the pairs is the one element that sets how the LO and IF currents arrive at the T3/T4 emitters, so the three attempts varied it. Each ran the trap bench at tt on the extracted core by `signoff sim` in a scratch copy of the tree, with the same line in the macro and in the trapped copy, while the balun still had its 20 pH secondary.
+The trap bench compares the macro with a copy that has a 2 GHz trap at each interstage node, so T3/T4 receive no IF current to mix again. The stretch row asks for 4 dB of gain over the trapped copy, and the extracted core gave 1.20 dB at tt with the 20 pH balun secondary. The interstage line between the pairs is the one element that sets how the LO and IF currents arrive at the T3/T4 emitters, so the three attempts varied it. Each ran the trap bench at tt on the extracted core by `signoff sim` in a scratch copy of the tree, with the same line in the macro and in the trapped copy, while the balun still had its 20 pH secondary.
 
 | Interstage line | Gain without the trap (dB) | Gain with the trap (dB) | Remixing gain (dB) | CPU (s) |
 |---|---|---|---|---|
@@ -205,7 +205,7 @@ The trap bench compares the macro with a copy that has a 2 GHz trap at each inte
 | 50 ohm, 2.0 ps | 0.43 | -0.96 | 1.39 | 217 |
 | 70 ohm, 0.5 ps | 7.27 | 4.56 | 2.71 | 230 |
 
-A longer or more inductive line raises the share that remixing adds, but every variant lowers the plain gain, and none reaches 4 dB. In the quasi-static limit T3 passes T1's current unchanged, and at these sizes the charge stored in T3/T4 adds little, so we keep the 0.5 ps line for its gain. The stretch row stays printed as missed with 1.20 dB.
+A longer or more inductive line raises the share that remixing adds, but every variant lowers the plain gain, and none reaches 4 dB. In the quasi-static limit T3 passes T1's current unchanged, and at these sizes the charge stored in T3/T4 adds little, so we keep the 0.5 ps line for its gain. The stretch row stays printed as missed, with 1.34 dB on the 15 pH secondary in the CI run that the README quotes.
 
 ## Power-down current
 
@@ -232,3 +232,5 @@ CI must pass within 120 minutes on a two-core machine, so the whole `.ci/run` is
 | drawn core redrawn without dummy units | conv at tt 68 to 71 s instead of 90 s on the first extracted drawing |
 
 The extracted core itself costs time: conv at tt took 54 CPU seconds on the schematic and 68 on the extracted core, which splits every MOS finger into a device. The CI run of commit 4d2134d (both configurations, both planted faults, 103 Python tests) took 24.1 minutes on eight cores and 151 CPU minutes, of which the 63 conv runs are about 60, the three compress runs 26, the three wake runs 25 and the sweep 11. A second run, of commit 1a64012, gave the same figures in 26.0 minutes and 167 CPU minutes while other work shared the machine, so we count on 150 to 175 CPU minutes for the whole run (a later run of commit 69a0bd8 took 173).
+
+The model, ports, timer and flow benches and two more planted faults came next. The CI run of commit d918bf8 (both configurations, four planted faults, 193 Python tests, the plots) took 32.2 minutes on eight cores and 191.9 CPU minutes (188.3 user and 3.6 system). The command benches printed 172 CPU minutes between them: the 63 conv runs 89, the three wake runs 28, the three compress runs 24, the three model runs 14, the sweep 12, trap 2.6 and ports 2.5. A conv run took 74 to 92 CPU seconds there, against 56 s when it runs alone, because eight runs share the machine's caches and memory. To keep headroom under 200 minutes, compress then dropped its -14 dBm point, which decides neither the 1-dB point nor the largest VCE at any corner and saves about 4 CPU minutes.
