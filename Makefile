@@ -11,11 +11,11 @@ include rtl/rtl.mk
 all: rtl
 
 # Conversion bench at one corner
-conv: rtl
+conv: rtl model
 	$(SIGNOFF) sim $(CONFIG) conv --corner $(CORNER) --samples 0
 
 # Any bench at one corner: make bench BENCH=wake CORNER=ss_cold
-bench: rtl
+bench: rtl model
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
 
 pytest:
@@ -55,24 +55,24 @@ tables:
 	python3 tools/hbt_table.py --out doc/tables/npn13g2_unit.csv
 
 # Studies kept out of CI, each recorded in doc/runs.md
-mismatch: rtl gds
+mismatch: rtl gds model
 	$(SIGNOFF) sim $(CONFIG) conv --corner ff_hot --samples 20
 
-mismatch-split: rtl
+mismatch-split: rtl model
 	python3 studies/mismatch_split.py t12
 	python3 studies/mismatch_split.py t34
 	python3 studies/mismatch_split.py rest
 
 # Each block's shortest bench at the crossings of the supply, temperature and process ranges
-crossings: rtl gds
+crossings: rtl gds model
 	for corner in ff_hot_lowv active_fast_passive_slow active_slow_passive_fast; do \
 		$(SIGNOFF) sim studies/crossings.toml conv loop cascode --corner $$corner --samples 0; \
 	done
 
-compress-cold: rtl
+compress-cold: rtl model
 	$(SIGNOFF) sim $(CONFIG) compress --corner ss_cold --samples 0
 
-step-compare: rtl
+step-compare: rtl model
 	$(SIGNOFF) sim $(CONFIG) conv --corner tt --samples 0
 	STEADY_MAXSTEP=0.2p $(SIGNOFF) sim $(CONFIG) conv --corner tt --samples 0
 

@@ -26,11 +26,12 @@ SETTLE = 0.25e-9
 PRESET_FIT = (0.1e-9, 0.6e-9)
 PRESET_STEP = "0.2p"
 
-# A preset off by dG decays as exp(-t / tau), so windows at 0.25 ns and 1.25 ns
-# see 0.175 dG of drift where windows at 0.5 ns and 2.5 ns saw 0.303 dG. The
-# 0.05 dB limit over 1 ns is therefore a little stricter than 0.1 dB over 2 ns.
-DRIFT_GAP = 1e-9
-DRIFT_LIMIT_DB = 0.05
+# A preset off by dG decays as exp(-t / tau), so windows at 0.25 ns and 0.75 ns
+# see 0.092 dG of drift where windows at 0.5 ns and 2.5 ns saw 0.303 dG. The
+# 0.026 dB limit over 0.5 ns holds dG to 0.28 dB, a little tighter than 0.1 dB
+# over 2 ns did.
+DRIFT_GAP = 0.5e-9
+DRIFT_LIMIT_DB = 0.026
 LONG_SETTLE = 1.25e-9
 
 # RF probe of the ports bench, -20 dBm available from 50 ohm
@@ -268,7 +269,7 @@ def print_cpu(started):
 
 def drift_ok(point, tag):
     if abs(point["drift_db"]) > DRIFT_LIMIT_DB:
-        print(f"# {tag}: gain drift {point['drift_db']:.3f} dB over {DRIFT_GAP * 1e9:.0f} ns voids its figures")
+        print(f"# {tag}: gain drift {point['drift_db']:.3f} dB over {DRIFT_GAP * 1e9:.1f} ns voids its figures")
         return False
     return True
 
@@ -392,9 +393,9 @@ def bench_ports(deck, base):
         last = port_reflections(wave, params, SETTLE + DRIFT_GAP, ports)
         for port in ports:
             change = abs(last[port] - first[port])
-            print(f"# {port}: reflection {last[port]:.4f}, moved {change:.4f} over {DRIFT_GAP * 1e9:.0f} ns")
+            print(f"# {port}: reflection {last[port]:.4f}, moved {change:.4f} over {DRIFT_GAP * 1e9:.1f} ns")
             if change > PORT_DRIFT:
-                raise BenchError(f"the {port} reflection moved {change:.4f} over {DRIFT_GAP * 1e9:.0f} ns")
+                raise BenchError(f"the {port} reflection moved {change:.4f} over {DRIFT_GAP * 1e9:.1f} ns")
             found[port] = last[port]
     show("if_s11_db", 20 * math.log10(abs(found["if"])))
     show("lo_s11_db", 20 * math.log10(abs(found["lo"])))

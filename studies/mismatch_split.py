@@ -47,7 +47,8 @@ def main():
     copy = ROOT / "build" / "studies" / f"split_{args.group}"
     shutil.rmtree(copy, ignore_errors=True)
     shutil.copytree(ROOT, copy, ignore=shutil.ignore_patterns("build", ".git"))
-    shutil.copytree(ROOT / "build" / "rtl", copy / "build" / "rtl")
+    for built in ("rtl", "model"):
+        shutil.copytree(ROOT / "build" / built, copy / "build" / built)
     for path in (copy / "circuits").glob("*.sp"):
         path.write_text(quiet_others(path.read_text(), args.group))
 

@@ -120,7 +120,7 @@ The limits are the specification's, copied unchanged into `signoff/upconverter.l
 
 That `.ci/run`, in a clean clone with an empty HOME, with both configurations, the four planted faults and the plots, took 32.2 minutes of wall time on eight cores and 191.9 CPU minutes (188.3 user and 3.6 system, from `time .ci/run`). The 63 conv runs are about 89 of those minutes, because a conv run takes 74 to 92 CPU seconds while eight runs share the machine, against 56 s alone. compress has since dropped its -14 dBm point, which saves about 4 CPU minutes and moves neither of its figures. signoff starts the runs in the order of the locked rows, which list the longest benches first, and runs the planted faults last.
 
-The steady-state benches (conv, compress, sweep and trap) run through `benches/steady.py`. Each point is two ngspice runs of the same deck. The first runs 0.6 ns with the LO and IF on, at a 0.2 ps step, and fits the warming of every HBT unit over one IF period. The second starts with each unit's thermal node preset to its settled rise, at a 0.1 ps step, and compares the gain in two 0.5 ns windows, 0.25 ns and 1.25 ns after the start. A drift above 0.05 dB voids the point's figures. That limit over 1 ns is a little stricter on the preset error than 0.1 dB over 2 ns, since a preset error decays with the units' 4.9 ns time constant. A point that drifts is run once more from the same presets with 1.25 ns of settling, which the strongest drive of compress needs, and voids if it still drifts. The IF starts 4.5 deg early so that its coupling capacitors start at their steady-state charge. Tones are read by `tools/tones.py` over whole periods of every tone.
+The steady-state benches (conv, compress, sweep and trap) run through `benches/steady.py`. Each point is two ngspice runs of the same deck. The first runs 0.6 ns with the LO and IF on, at a 0.2 ps step, and fits the warming of every HBT unit over one IF period. The second starts with each unit's thermal node preset to its settled rise, at a 0.1 ps step, and compares the gain in two 0.5 ns windows, 0.25 ns and 0.75 ns after the start. A drift above 0.026 dB voids the point's figures. A preset error decays with the units' 4.9 ns time constant, so that limit holds the preset error a little tighter than the 0.05 dB over 1 ns that the benches used before ([Recorded runs](doc/runs.md), CPU time). A point that drifts is run once more from the same presets with 1.25 ns of settling, which the strongest drive of compress needs, and voids if it still drifts. The IF starts 4.5 deg early so that its coupling capacitors start at their steady-state charge. Tones are read by `tools/tones.py` over whole periods of every tone.
 
 The wake bench (`benches/wake.py`) takes the final gain from a settled run made the same way, then runs one transient with the timer acting in it: operation, 9.7 ns of power-down, a burst with EN rising 60 ps before a CLK edge, a 2 ns gap with CLK stopped, and a second burst with EN rising 60 ps after a CLK edge. The first burst gives the earliest READY, against which the settled gain is judged, and the second the latest. The LO runs from 1 ns before each EN rise to the end of that burst's gain trace, and is off in power-down and while the timer counts towards READY, so ngspice can take long steps there. Each trace must end with the gain held within 1 dB of the final gain for 1 ns, or the run repeats with longer traces. A run with the LO held on (`WAKE_LO_HELD=1`) read the first burst 0.25 ns slower at tt on the schematic, so the first burst's wake-up time can be one window step optimistic.
 
