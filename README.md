@@ -34,27 +34,27 @@ The [datasheet](doc/datasheet.md) gives the operating conditions, the port match
 
 ## Results
 
-Every figure below comes from one CI run, `.ci/run` of commit d918bf8 in a clean clone on this machine, which ran `signoff run` on both configurations. The core in every bench is the netlist extracted from its drawn layout (capacitance only), and the port blocks are schematic with their lumped passives at a Q of 15. The bias loop's margin stays on the schematic, and the model's rows are figures of the fitted Verilog-A model, as the table says. signoff's own table marks every row of `signoff/upconverter.toml` "on the schematic", because that configuration is of kind models, but the cells.spice of each run holds the extracted core. Runs made outside CI are in [Recorded runs](doc/runs.md).
+Every figure below comes from one CI run, `.ci/run` of commit 4943a9d in a clean clone on this machine, which ran `signoff run` on both configurations. The core in every bench is the netlist extracted from its drawn layout (capacitance only), and the port blocks are schematic with their lumped passives at a Q of 15. The bias loop's margin stays on the schematic, and the model's rows are figures of the fitted Verilog-A model, as the table says. signoff's own table marks every row of `signoff/upconverter.toml` "on the schematic", because that configuration is of kind models, but the cells.spice of each run holds the extracted core. Runs made outside CI are in [Recorded runs](doc/runs.md).
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
-| Conversion gain at 138 GHz, IF -20 dBm, LO 4 dBm | at least 3 dB at tt, 0 dB at every corner | 8.11 dB | 7.51 dB | 8.52 dB | extracted | met |
+| Conversion gain at 138 GHz, IF -20 dBm, LO 4 dBm | at least 3 dB at tt, 0 dB at every corner | 8.10 dB | 7.50 dB | 8.52 dB | extracted | met |
 | Image at 142 GHz at the RF port (wanted tone at 138 GHz) | | -12.2 dBm (-11.9 dBm) | -13.1 dBm (-12.5 dBm) | -11.4 dBm (-11.5 dBm) | extracted | double sideband |
-| LO at the RF port, worst of 20 mismatch samples | at most -25 dBm | -28.2 dBm | -30.8 dBm | -25.8 dBm | extracted | met |
-| LO at the RF port, no mismatch | | -50.3 dBm | -53.6 dBm | -46.1 dBm | extracted | |
-| DC power with the LO applied | at most 60 mW at tt | 37.4 mW | 31.5 mW | 46.4 mW | extracted | met |
-| Output 1-dB compression point | at least -6 dBm | -0.37 dBm | -2.56 dBm | 1.79 dBm | extracted | met |
+| LO at the RF port, worst of 20 mismatch samples | at most -25 dBm | -28.2 dBm | -30.8 dBm | -25.7 dBm | extracted | met |
+| LO at the RF port, no mismatch | | -50.3 dBm | -53.4 dBm | -46.1 dBm | extracted | |
+| DC power with the LO applied | at most 60 mW at tt | 37.3 mW | 31.5 mW | 46.4 mW | extracted | met |
+| Output 1-dB compression point | at least -6 dBm | -0.38 dBm | -2.59 dBm | 1.78 dBm | extracted | met |
 | RF 3-dB band (IF 2 GHz, LO swept) | at least 20 GHz, holding 140 GHz | 121.6 to 155.4 GHz | | | extracted | met |
 | Wake-up, EN to gain within 1 dB | at most 20 ns at ss_cold | 5.50 ns | 6.25 ns | 4.75 ns | extracted | met |
 | READY after the gain settled, EN just before a CLK edge | at least 0 ns | 4.67 ns | 3.95 ns | 5.40 ns | extracted | met |
 | EN to READY, EN just after a CLK edge (project row) | at most 20 ns | 15.05 ns | 15.08 ns | 15.03 ns | extracted | met |
 | Power-down current at 85 C, clock stopped, LO and IF on | at most 2 uA | 0.015 uA | 0.019 uA | 0.011 uA | extracted | met |
-| Largest T1/T2 and reference VCE, wake-up | at most 1.6 V | 1.12 V | 0.99 V | 1.27 V | extracted | met |
+| Largest T1/T2 and reference VCE, wake-up | at most 1.6 V | 1.12 V | 0.99 V | 1.26 V | extracted | met |
 | Largest T1/T2 and reference VCE, IF drive sweep | at most 1.6 V | 1.28 V | 1.10 V | 1.49 V | extracted | met |
 | Bias loop phase margin | at least 45 deg | 70.2 deg | 66.8 deg | 73.5 deg | schematic (the loop opens inside the core) | met |
-| Model gain less the transistors', largest of three drives | at most 1 dB | 0.078 dB | 0.102 dB | 0.120 dB | model against extracted | met |
-| OIP3, 100 MHz tone spacing (stretch) | at least 4 dBm | 10.3 dBm | 7.7 dBm | 12.6 dBm | model | met, stretch |
-| Model output 1-dB compression point (project row) | at least -6 dBm at tt | 0.39 dBm | | | model | met |
+| Model gain less the transistors', largest of three drives | at most 1 dB | 0.082 dB | 0.091 dB | 0.124 dB | model against extracted | met |
+| OIP3, 100 MHz tone spacing (stretch) | at least 4 dBm | 10.2 dBm | 7.7 dBm | 12.6 dBm | model | met, stretch |
+| Model output 1-dB compression point (project row) | at least -6 dBm at tt | 0.35 dBm | | | model | met |
 | Remixing gain over the IF-trapped copy (stretch) | at least 4 dB | 1.34 dB | | | extracted | missed, stretch |
 | IF, LO and RF port reflection (project rows) | at most -10 dB | -10.4, -11.6, -13.3 dB | | | extracted | met |
 | Timer bench failures, reset unknowns | 0 | 0, 0 | | | RTL in Icarus | met |
@@ -65,10 +65,10 @@ Every figure below comes from one CI run, `.ci/run` of commit d918bf8 in a clean
 | The same with the route at 40 pH (project row) | at least 0 ohm | 5.83 ohm | 6.41 ohm | 5.28 ohm | extracted | met |
 | Common-mode loop resistance at series resonance, 20 pH route (project row) | at least 0 ohm | 15.9 ohm | 16.0 ohm | 15.7 ohm | extracted | met |
 | Largest vcas, power-down through wake-up (project row) | at most 1.9 V | 1.61 V | 1.59 V | 1.65 V | extracted | met |
-| Tie swing at the LO, peak to peak | | 0.080 V | 0.062 V | 0.102 V | extracted | |
-| Largest forward base-collector voltage of T1/T2 | | 0.45 V | 0.56 V | 0.33 V | extracted | |
+| Tie swing at the LO, peak to peak | | 0.081 V | 0.065 V | 0.103 V | extracted | |
+| Largest forward base-collector voltage of T1/T2 | | 0.45 V | 0.57 V | 0.34 V | extracted | |
 
-The gain row of the drawn core's own configuration (cg_core, at least 3 dB at tt with the core extracted) reads 8.11 dB in the same run, where DRC finds no error and LVS matches. The macro is a double-sideband upconverter, so the RF port carries the 142 GHz image about as strongly as the wanted tone. The power-down current is resolved only to a few nA ([Recorded runs](doc/runs.md)). The model meets the transistors by construction at two of its three drives, and the third, kept out of its fit, is the real test (see the datasheet).
+The gain row of the drawn core's own configuration (cg_core, at least 3 dB at tt with the core extracted) reads 8.10 dB in the same run, where DRC finds no error and LVS matches. The macro is a double-sideband upconverter, so the RF port carries the 142 GHz image about as strongly as the wanted tone. The power-down current is resolved only to a few nA ([Recorded runs](doc/runs.md)). The model meets the transistors by construction at two of its three drives, and the third, kept out of its fit, is the real test (see the datasheet).
 
 ## Running it
 
@@ -105,20 +105,20 @@ The limits are the specification's, copied unchanged into `signoff/upconverter.l
 
 | Bench | What it runs | Figures | CPU time |
 |---|---|---|---|
-| conv | IF -20 dBm, LO 4 dBm at 140 GHz, EN high, CLK running, thermal presets | cg_db, rf_dbm, lo_dbm, image_dbm, pdc_mw, drift_db, tie_swing_v, vbc_fwd_max_v | 74 s |
-| compress | conv's drive with the IF at -20 dBm, then from -11 dBm up in 3 dB steps until the gain falls 1 dB | op1db_dbm, vce_ce_max_v | 8.0 min |
-| sweep | ten LO frequencies from 116 to 170 GHz, tt only | bw_ghz, band_low_ghz, band_high_ghz | 12.3 min |
-| trap | conv on the macro and on a copy with a 2 GHz trap at each interstage node, tt only | remix_gain_db | 2.6 min |
-| wake | a settled run for the final gain, then operation, 9.7 ns of power-down and two bursts 2 ns apart with the timer acting, gain in 0.5 ns windows stepped by 0.25 ns | t_wake_ns, ready_margin_ns, ready_latest_ns, vce_ce_max_v, vcas_max_v | 8.8 min |
-| model | the transistors at three IF drives, the model fitted and run at the same drives, its IF sweep and a two-tone run | cg_error_db, cg_db, op1db_dbm, oip3_dbm | 3.9 min |
-| ports | conv's drive for the IF and LO reflections, then the IF off and a 138 GHz probe at the RF port | if_s11_db, lo_s11_db, rf_s22_db | 2.5 min |
+| conv | IF -20 dBm, LO 4 dBm at 140 GHz, EN high, CLK running, thermal presets | cg_db, rf_dbm, lo_dbm, image_dbm, pdc_mw, drift_db, tie_swing_v, vbc_fwd_max_v | 73 s |
+| compress | conv's drive with the IF at -20 dBm, then from -11 dBm up in 3 dB steps until the gain falls 1 dB | op1db_dbm, vce_ce_max_v | 5.6 min |
+| sweep | ten LO frequencies from 116 to 170 GHz, tt only | bw_ghz, band_low_ghz, band_high_ghz | 11.1 min |
+| trap | conv on the macro and on a copy with a 2 GHz trap at each interstage node, tt only | remix_gain_db | 2.5 min |
+| wake | a settled run for the final gain, then operation, 9.7 ns of power-down and two bursts 2 ns apart with the timer acting, gain in 0.5 ns windows stepped by 0.25 ns | t_wake_ns, ready_margin_ns, ready_latest_ns, vce_ce_max_v, vcas_max_v | 9.1 min |
+| model | the transistors at three IF drives, the model fitted and run at the same drives, its IF sweep and a two-tone run | cg_error_db, cg_db, op1db_dbm, oip3_dbm | 3.5 min |
+| ports | conv's drive for the IF and LO reflections, then the IF off and a 138 GHz probe at the RF port | if_s11_db, lo_s11_db, rf_s22_db | 2.2 min |
 | pdn | EN falls from operation, 2 ms of power-down with the RF off, then 2.5 ns with the LO and IF on, at 85 C | idd_ua | 2.6 min |
 | loop | beta-helper loop opened at the helper base, Middlebrook double injection, idle and LO-on bias | pm_deg | 6 s |
 | cascode | common-mode impedance on both sides of the T3/T4 emitters, 20 pH and 40 pH routes, LO-on bias | emit_re_min_ohm, margin_ohm | 9 s |
 | timer | the timer's self-checking bench and its reset test in Icarus, once | failures, reset_unknowns | a few seconds |
 | flow | the timer through the OpenROAD flow scripts once, with slow and fast Liberty, a 5 % derate, our own power grid and the fill placed before routing | setup and hold slack at both corners, route_violations | 1.5 min |
 
-That `.ci/run`, in a clean clone with an empty HOME, with both configurations, the four planted faults and the plots, took 32.2 minutes of wall time on eight cores and 191.9 CPU minutes (188.3 user and 3.6 system, from `time .ci/run`). The 63 conv runs are about 89 of those minutes, because a conv run takes 74 to 92 CPU seconds while eight runs share the machine, against 56 s alone. compress has since dropped its -14 dBm point, which saves about 4 CPU minutes and moves neither of its figures. signoff starts the runs in the order of the locked rows, which list the longest benches first, and runs the planted faults last.
+That `.ci/run`, in a clean clone with an empty HOME, with both configurations, the four planted faults and the plots, took 28.9 minutes of wall time on eight cores and 169.2 CPU minutes (166.0 user and 3.2 system, from `time .ci/run`). The 63 conv runs are 74 of those minutes. The same work has taken up to 11 % more CPU time from one run to the next on this machine, which would still leave it under 190 minutes ([Recorded runs](doc/runs.md), CPU time). signoff starts the runs in the order of the locked rows, which list the longest benches first, and runs the planted faults last.
 
 The steady-state benches (conv, compress, sweep and trap) run through `benches/steady.py`. Each point is two ngspice runs of the same deck. The first runs 0.6 ns with the LO and IF on, at a 0.2 ps step, and fits the warming of every HBT unit over one IF period. The second starts with each unit's thermal node preset to its settled rise, at a 0.1 ps step, and compares the gain in two 0.5 ns windows, 0.25 ns and 0.75 ns after the start. A drift above 0.026 dB voids the point's figures. A preset error decays with the units' 4.9 ns time constant, so that limit holds the preset error a little tighter than the 0.05 dB over 1 ns that the benches used before ([Recorded runs](doc/runs.md), CPU time). A point that drifts is run once more from the same presets with 1.25 ns of settling, which the strongest drive of compress needs, and voids if it still drifts. The IF starts 4.5 deg early so that its coupling capacitors start at their steady-state charge. Tones are read by `tools/tones.py` over whole periods of every tone.
 

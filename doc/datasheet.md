@@ -48,17 +48,17 @@ The corners used throughout are tt (typical process, 2.5 V, 27 C), ss_cold (slow
 
 ## Performance
 
-Every figure comes from `.ci/run` of commit d918bf8 in a clean clone on this machine, which ran `signoff run` on both configurations. "Extracted" means the core was simulated from the netlist extracted from its drawn layout (capacitance only), with the port blocks on their schematics. The loop margin stays on the schematic because the loop is opened inside the core, and the model's figures come from the Verilog-A model fitted at each corner. The small-signal drive is -20 dBm of IF and 4 dBm of LO at 140 GHz, with the RF port loaded by 50 ohm.
+Every figure comes from `.ci/run` of commit 4943a9d in a clean clone on this machine, which ran `signoff run` on both configurations. "Extracted" means the core was simulated from the netlist extracted from its drawn layout (capacitance only), with the port blocks on their schematics. The loop margin stays on the schematic because the loop is opened inside the core, and the model's figures come from the Verilog-A model fitted at each corner. The small-signal drive is -20 dBm of IF and 4 dBm of LO at 140 GHz, with the RF port loaded by 50 ohm.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| Conversion gain, 2 GHz to 138 GHz | at least 3 dB at tt, 0 dB at every corner | 8.11 dB | 7.51 dB | 8.52 dB | extracted |
-| Image at 142 GHz | | -12.24 dBm | -13.09 dBm | -11.41 dBm | extracted |
-| Wanted tone at 138 GHz | | -11.89 dBm | -12.49 dBm | -11.48 dBm | extracted |
-| LO at the RF port, worst of 20 mismatch samples | at most -25 dBm | -28.19 dBm | -30.76 dBm | -25.81 dBm | extracted |
-| LO at the RF port, no mismatch | | -50.32 dBm | -53.56 dBm | -46.06 dBm | extracted |
-| DC power, LO on | at most 60 mW at tt | 37.4 mW | 31.5 mW | 46.4 mW | extracted |
-| Output 1-dB compression point | at least -6 dBm | -0.37 dBm | -2.56 dBm | 1.79 dBm | extracted |
+| Conversion gain, 2 GHz to 138 GHz | at least 3 dB at tt, 0 dB at every corner | 8.10 dB | 7.50 dB | 8.52 dB | extracted |
+| Image at 142 GHz | | -12.24 dBm | -13.09 dBm | -11.42 dBm | extracted |
+| Wanted tone at 138 GHz | | -11.90 dBm | -12.50 dBm | -11.48 dBm | extracted |
+| LO at the RF port, worst of 20 mismatch samples | at most -25 dBm | -28.17 dBm | -30.76 dBm | -25.74 dBm | extracted |
+| LO at the RF port, no mismatch | | -50.27 dBm | -53.37 dBm | -46.13 dBm | extracted |
+| DC power, LO on | at most 60 mW at tt | 37.3 mW | 31.5 mW | 46.4 mW | extracted |
+| Output 1-dB compression point | at least -6 dBm | -0.38 dBm | -2.59 dBm | 1.78 dBm | extracted |
 | RF 3-dB band, IF at 2 GHz, LO swept | at least 20 GHz wide, holding 140 GHz | 121.6 to 155.4 GHz | | | extracted |
 | Largest common-emitter VCE over the IF drive sweep | at most 1.6 V | 1.28 V | 1.10 V | 1.49 V | extracted |
 | Bias loop phase margin | at least 45 deg | 70.2 deg | 66.8 deg | 73.5 deg | schematic |
@@ -89,7 +89,7 @@ With EN low, the bias switches clamp every bias node and the macro draws 0.015 u
 | EN to gain within 1 dB, worse of two bursts | at most 20 ns at ss_cold | 5.50 ns | 6.25 ns | 4.75 ns | extracted |
 | READY less the settled gain, EN just before a CLK edge | at least 0 ns | 4.67 ns | 3.95 ns | 5.40 ns | extracted |
 | EN to READY, EN just after a CLK edge | at most 20 ns, our own | 15.05 ns | 15.08 ns | 15.03 ns | extracted |
-| Largest common-emitter VCE, power-down through wake-up | at most 1.6 V | 1.12 V | 0.99 V | 1.27 V | extracted |
+| Largest common-emitter VCE, power-down through wake-up | at most 1.6 V | 1.12 V | 0.99 V | 1.26 V | extracted |
 | Power-down current at 85 C | at most 2 uA | 0.015 uA | 0.019 uA | 0.011 uA | extracted |
 
 ![Gain through wake-up](plots/wake_gain.png)
@@ -102,10 +102,10 @@ The timer's own bench runs 300 EN bursts of random length in Icarus against a mo
 
 | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Model gain less the transistors', largest of the three drives | at most 1 dB | 0.078 dB | 0.102 dB | 0.120 dB |
-| The same at the drive kept out of the fit | | 0.078 dB | 0.102 dB | 0.120 dB |
-| Model output 1-dB compression point (transistors' in the table above) | at least -6 dBm at tt, our own | 0.39 dBm | -2.19 dBm | 2.80 dBm |
-| Model OIP3, two IF tones at 2.0 and 2.1 GHz (stretch) | at least 4 dBm | 10.3 dBm | 7.7 dBm | 12.6 dBm |
+| Model gain less the transistors', largest of the three drives | at most 1 dB | 0.082 dB | 0.091 dB | 0.124 dB |
+| The same at the drive kept out of the fit | | 0.082 dB | 0.091 dB | 0.124 dB |
+| Model output 1-dB compression point (transistors' in the table above) | at least -6 dBm at tt, our own | 0.35 dBm | -2.12 dBm | 2.78 dBm |
+| Model OIP3, two IF tones at 2.0 and 2.1 GHz (stretch) | at least 4 dBm | 10.2 dBm | 7.7 dBm | 12.6 dBm |
 
 At the two fitted drives the model meets the transistors by construction, so the held-out drive is the real test of its shape. A tanh compresses more gently than the transistors, so the model's 1-dB point reads higher than the compress bench's, and its OIP3 should be taken as optimistic by about as much.
 
