@@ -238,3 +238,5 @@ The model, ports, timer and flow benches and two more planted faults came next. 
 A second clean-clone run, of commit ba81143 (the same benches with that compress point dropped), took 37.2 minutes and 211.2 CPU minutes (207.1 user and 4.1 system) on the same quiet machine. Bench by bench the same work took about 11 % more CPU time than in the first run, so the machine's speed alone moves the total by 20 minutes, and the budget needed more room. The steady-state benches now compare their two windows 0.5 ns apart instead of 1 ns, with the drift limit scaled from 0.05 dB to 0.026 dB so that it holds a preset error as tightly as before. In the 63 conv runs of that CI run, the gain drifted 0.005 to 0.018 dB between the windows at 0.25 ns and 0.75 ns, and 0.010 to 0.026 dB between those at 0.25 ns and 1.25 ns, close to the ratio of 0.53 that a decaying preset error gives. conv at tt then took 66 CPU seconds instead of 81, and its gain read 0.006 dB lower.
 
 The CI run of commit 4943a9d, with the windows 0.5 ns apart, took 28.9 minutes on eight cores and 169.2 CPU minutes (166.0 user and 3.2 system). The command benches printed 149 CPU minutes between them: the 63 conv runs 74, the three wake runs 29, the three compress runs 17, the three model runs 14, the sweep 11, trap 2.5 and ports 2.2. Five compressed points drifted past the new limit and were run again with the longer settle, against four in the run before. Against the run of commit d918bf8, the gains, 1-dB points and port matches moved by at most 0.03 dB, the model's OIP3 by 0.07 dB, the DC power by 0.04 mW and the worst LO-leakage sample at ff_hot by 0.07 dB. Even 11 % slower, as the machine was in the second run, the whole run would take about 188 CPU minutes.
+
+A clean-clone run of commit 9919113, which changed only the documents and plots, gave every figure of that run again in 29.4 minutes and 167.8 CPU minutes (164.5 user and 3.4 system).
