@@ -39,6 +39,14 @@ module timer_reset_case #(
     if (!stop_high && clk !== 1'b0) #HALF_PS clk = 1'b0;
   endtask
 
+  // EN up, some CLK edges, then EN down with CLK stopped where they left it
+  task automatic burst_then_fall(input int rising, input bit stop_high);
+    en = 1'b1;
+    #1000 clock_edges(rising, stop_high);
+    #1000 en = 1'b0;
+    #3000;
+  endtask
+
   // Sampling
   initial begin
     samples = 0;
@@ -67,29 +75,13 @@ module timer_reset_case #(
     sampling = 1'b1;
     #3000;
 
-    // READY up, then EN falls with CLK stopped high
-    en = 1'b1;
-    #1000 clock_edges(4, 1'b1);
-    #1000 en = 1'b0;
-    #3000;
+    // READY up, then EN falls with CLK stopped high, then low
+    burst_then_fall(4, 1'b1);
+    burst_then_fall(4, 1'b0);
 
-    // READY up, then EN falls with CLK stopped low
-    en = 1'b1;
-    #1000 clock_edges(4, 1'b0);
-    #1000 en = 1'b0;
-    #3000;
-
-    // Synchroniser part set, CLK stopped low
-    en = 1'b1;
-    #1000 clock_edges(1, 1'b0);
-    #1000 en = 1'b0;
-    #3000;
-
-    // Counter part set, CLK stopped high
-    en = 1'b1;
-    #1000 clock_edges(2, 1'b1);
-    #1000 en = 1'b0;
-    #3000;
+    // Synchroniser part set, CLK stopped low; counter part set, CLK stopped high
+    burst_then_fall(1, 1'b0);
+    burst_then_fall(2, 1'b1);
 
     // EN falls with CLK running, an edge 20 ps later, then CLK stops high
     en = 1'b1;
