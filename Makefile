@@ -35,7 +35,7 @@ build/model/upconverter.osdi: model/upconverter.va
 	mkdir -p build/model
 	openvaf $< -o $@
 
-# Wake-up timer through the stock OpenROAD flow, in build/flow
+# Wake-up timer through the OpenROAD flow scripts, in build/flow
 flow:
 	bash flow/run.sh
 

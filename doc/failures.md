@@ -89,3 +89,11 @@ To cut simulation time we tried fewer fingers on the wide switches (the cascode 
 ## The RF port sat at 101 ohm
 
 The first ports bench read the RF port at 101 + j13 ohm at 138 GHz with the LO on (S22 -9.2 dB at tt). The balun's 20 pH secondary had been chosen with the 60 pH primary of the schematic core, and retuning the primary to 35 pH for the drawn core had left the turns ratio too high. The secondary is now 15 pH, which brings the port to 74 + j12 ohm (-13.3 dB) and adds 0.4 dB of gain (*Recorded runs*, Output transformer).
+
+## A fixed compressed drive fitted the model badly
+
+The model bench first fitted the limiting voltage at a fixed -7 dBm of IF. That compressed the transistors by 2.0 dB at ss_cold and by 0.3 dB at ff_hot, and the model's 1-dB point then missed the compress bench's by -1.4 dB and +3.8 dB, because a tanh extrapolates the transistors' sharper knee poorly from far away. The compressed drive is now placed from the small-signal run's VCC current, about 0.75 dB into compression at every corner (*Recorded runs*, Model fit level).
+
+## CI went over its CPU budget
+
+With the model, ports, timer and flow benches in it, a clean-clone `.ci/run` took 191.9 CPU minutes, and the next run of nearly the same commit took 211.2 minutes and 37.2 minutes of wall time on the same quiet machine, because the machine ran about 11 % slower. The budget had been met with too little room. compress dropped a point that decides no figure, and the steady benches compare their drift windows 0.5 ns apart with the drift limit scaled to bound a preset error as tightly as before, which brought the run to 169 CPU minutes (*Recorded runs*, CPU time).
