@@ -118,7 +118,7 @@ The limits are the specification's, copied unchanged into `signoff/upconverter.l
 | timer | the timer's self-checking bench and its reset test in Icarus, once | failures, reset_unknowns | a few seconds |
 | flow | the timer through the OpenROAD flow scripts once, with slow and fast Liberty, a 5 % derate, our own power grid and the fill placed before routing | setup and hold slack at both corners, route_violations | 1.5 min |
 
-That `.ci/run`, in a clean clone with an empty HOME, with both configurations, the four planted faults and the plots, took 28.9 minutes of wall time on eight cores and 169.2 CPU minutes (166.0 user and 3.2 system, from `time .ci/run`). The 63 conv runs are 74 of those minutes. The same work has taken up to 11 % more CPU time from one run to the next on this machine, which would still leave it under 190 minutes ([Recorded runs](doc/runs.md), CPU time). A clean-clone run of commit 9919113, which changed only the documents and plots, gave the same figures in 29.4 minutes and 167.8 CPU minutes (164.5 user and 3.4 system). signoff starts the runs in the order of the locked rows, which list the longest benches first, and runs the planted faults last.
+That `.ci/run`, in a clean clone with an empty HOME, with both configurations, the four planted faults and the plots, took 28.9 minutes of wall time on eight cores and 169.2 CPU minutes (166.0 user and 3.2 system, from `time .ci/run`). The 63 conv runs are 74 of those minutes. The same work has taken up to 11 % more CPU time from one run to the next on this machine, which would still leave it under 190 minutes ([Recorded runs](doc/runs.md), CPU time). A clean-clone run of commit 9919113, which changed only the documents and plots, gave the same figures in 29.4 minutes and 167.8 CPU minutes (164.5 user and 3.4 system), and one of commit 33c3008, after the review's mends to the plot script, the reset test and the documents, gave them again in 27.9 minutes and 152.2 CPU minutes (149.1 user and 3.1 system). signoff starts the runs in the order of the locked rows, which list the longest benches first, and runs the planted faults last.
 
 The steady-state benches (conv, compress, sweep and trap) run through `benches/steady.py`. Each point is two ngspice runs of the same deck. The first runs 0.6 ns with the LO and IF on, at a 0.2 ps step, and fits the warming of every HBT unit over one IF period. The second starts with each unit's thermal node preset to its settled rise, at a 0.1 ps step, and compares the gain in two 0.5 ns windows, 0.25 ns and 0.75 ns after the start. A drift above 0.026 dB voids the point's figures. A preset error decays with the units' 4.9 ns time constant, so that limit holds the preset error a little tighter than the 0.05 dB over 1 ns that the benches used before ([Recorded runs](doc/runs.md), CPU time). A point that drifts is run once more from the same presets with 1.25 ns of settling, which the strongest drive of compress needs, and voids if it still drifts. The IF starts 4.5 deg early so that its coupling capacitors start at their steady-state charge. Tones are read by `tools/tones.py` over whole periods of every tone.
 

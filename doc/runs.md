@@ -240,3 +240,5 @@ A second clean-clone run, of commit ba81143 (the same benches with that compress
 The CI run of commit 4943a9d, with the windows 0.5 ns apart, took 28.9 minutes on eight cores and 169.2 CPU minutes (166.0 user and 3.2 system). The command benches printed 149 CPU minutes between them: the 63 conv runs 74, the three wake runs 29, the three compress runs 17, the three model runs 14, the sweep 11, trap 2.5 and ports 2.2. Five compressed points drifted past the new limit and were run again with the longer settle, against four in the run before. Against the run of commit d918bf8, the gains, 1-dB points and port matches moved by at most 0.03 dB, the model's OIP3 by 0.07 dB, the DC power by 0.04 mW and the worst LO-leakage sample at ff_hot by 0.07 dB. Even 11 % slower, as the machine was in the second run, the whole run would take about 188 CPU minutes.
 
 A clean-clone run of commit 9919113, which changed only the documents and plots, gave every figure of that run again in 29.4 minutes and 167.8 CPU minutes (164.5 user and 3.4 system).
+
+A clean-clone run of commit 33c3008, after the review's mends to the plot script, the reset test and the documents, gave every figure again in 27.9 minutes and 152.2 CPU minutes (149.1 user and 3.1 system).
