@@ -63,10 +63,15 @@ mismatch-split: rtl model
 	python3 studies/mismatch_split.py t34
 	python3 studies/mismatch_split.py rest
 
-# Each block's shortest bench at the crossings of the supply, temperature and process ranges
+# Each block's shortest bench at the crossings of the supply, temperature and process ranges,
+# and every bench at the cold end with high supply
 crossings: rtl gds model
 	for corner in ff_hot_lowv active_fast_passive_slow active_slow_passive_fast; do \
 		$(SIGNOFF) sim studies/crossings.toml conv loop cascode --corner $$corner --samples 0; \
+	done
+	for corner in cold_highv_slow_n cold_highv_fast_n ff_cold_highv; do \
+		$(SIGNOFF) sim studies/crossings.toml conv compress sweep trap ports wake pdn model loop cascode \
+			--corner $$corner --samples 0; \
 	done
 
 compress-cold: rtl model

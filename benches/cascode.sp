@@ -4,10 +4,7 @@ xcore base_p base_n coll_p coll_n emit_p emit_n out_p out_n tie vcas vbias en vc
 
 * Route from the tied bases to C4, at its estimate and then doubled
 .param ltie=20p
-xroute tie vcas ind l={ltie} f0=140e9
-xif ifp ifn vbias base_p base_n 0 if_port
-xlo lo base_p base_n 0 lo_splitter
-xbal out_p out_n rf vcc 0 output_balun
+.include ../circuits/port_blocks.sp
 
 * Interstage lines, opened at the emitters
 * The 1 mH closes each cut for DC only. With the collector capacitance it

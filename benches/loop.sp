@@ -6,6 +6,7 @@ loop: beta-helper bias loop opened at the helper base, with its real loads
 .include ../circuits/base_bias.sp
 .include ../circuits/cascode_bias.sp
 .include ../circuits/mixer_core.sp
+.include ../circuits/interstage.sp
 .include ../circuits/if_port.sp
 .include ../circuits/lo_splitter.sp
 .include ../circuits/output_balun.sp
@@ -14,21 +15,18 @@ loop: beta-helper bias loop opened at the helper base, with its real loads
 xmirror ref helper vbias vcas en_hb vcc 0 beta_mirror
 xcas vcas en_h en_hb vcc 0 cascode_bias
 
-* Loads on vbias, as in the macro
-xif ifp ifn vbias if_p if_n 0 if_port
-xlo lo base_p base_n 0 lo_splitter
-xmix base_p base_n sense_p sense_n emit_p emit_n out_p out_n tie vcas 0 mixer_core
-xroute tie vcas ind l=20p f0=140e9
-xtlp coll_p emit_p tline z0=50 td=0.5p f0=140e9
-xtln coll_n emit_n tline z0=50 td=0.5p f0=140e9
-xbal out_p out_n rf vcc 0 output_balun
+* The macro's wiring around its mixer, which has its bases shifted and its collectors sensed
+.param ltie=20p
+.include ../circuits/port_blocks.sp
+xlines coll_p coll_n emit_p emit_n 0 interstage
+xmix mix_p mix_n sense_p sense_n emit_p emit_n out_p out_n tie vcas 0 mixer_core
 
 * Base shift and collector sense
 * The shift sources stay at 0 V for the idle point. For the LO-on point they
 * raise the T1/T2 bases until each device carries the LO-on average current,
 * so the helper then supplies that base current through RM as it does with the LO on.
-vshift_p base_p if_p 0
-vshift_n base_n if_n 0
+vshift_p mix_p base_p 0
+vshift_n mix_n base_n 0
 vsense_p sense_p coll_p 0
 vsense_n sense_n coll_n 0
 

@@ -10,14 +10,14 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
+import bench  # noqa: E402
 import steady  # noqa: E402
-from steady import BenchError, show  # noqa: E402
+from bench import DRIVE, STIMULUS, BenchError, show, transient, write_curve  # noqa: E402
 from tools.model_fit import (FitError, PORT_VECTORS, fit, largest_error, oip3_dbm, read_drive,  # noqa: E402
                              two_tone_spectrum)
 from tools.tones import ToneError, read_wrdata, tone_powers  # noqa: E402
 
-BASE = {"flo": 140e9, "fif": 2e9, "plo": 4.0}
-SMALL_DBM = -20.0
+SMALL_DBM = DRIVE["pif"]
 
 # The compressed drive sits 0.7 dB under the input 1-dB point that the small-signal run's VCC
 # current predicts. Over the three corners that point moved about 1.25 dB per dB of current,
@@ -37,34 +37,22 @@ TWO_TONE = (2.0e9, 2.1e9)
 TWO_TONE_WINDOW = 10e-9
 
 
-class ModelDeck:
+class ModelDeck(bench.Deck):
     def __init__(self, folder, parameters):
-        self.folder = folder
-        self.parameters = parameters
-        self.body = [line for line in steady.inline(ROOT / "benches" / "model.sp")[1:]
-                     if line.strip().lower() != ".end"]
-        self.supplies = {}
-        for name, key in (("vdd", "SIGNOFF_VDD"), ("vddl", "SIGNOFF_VDDL")):
-            if not os.environ.get(key):
-                raise BenchError(f"{key} must be set; run this bench through signoff")
-            self.supplies[name] = float(os.environ[key])
+        super().__init__("model", folder, cells=False)
+        self.parameters = parameters | bench.supplies() | {"fif2": TWO_TONE[1]}
 
     def wave(self, drive, tag, window=steady.WINDOW):
-        params = {**self.supplies, "fif2": TWO_TONE[1], "second": 0, **BASE, **drive}
-        lines = [f"model at {os.environ.get('SIGNOFF_CORNER', '?')}"]
-        lines += [f".param {key}={value:.10g}" for key, value in {**self.parameters, **params}.items()]
-        lines += self.body
-        lines += [".options reltol=1e-5", ".control", "set wr_singlescale", "set wr_vecnames", "save v(rf)",
-                  f"tran {MODEL_STEP} {MODEL_SETTLE + window:.6g} 0 {MODEL_STEP}",
-                  f"wrdata {tag}_wave.txt v(rf)", ".endc", ".end"]
-        steady.run_ngspice("\n".join(lines) + "\n", self.folder, tag)
+        params = STIMULUS | self.parameters | DRIVE | drive
+        control = transient(MODEL_STEP, f"{MODEL_SETTLE + window:.6g}", ["v(rf)"], f"{tag}_wave.txt", MODEL_STEP)
+        self.run(tag, params, control, [".options reltol=1e-5"])
         return read_wrdata(self.folder / f"{tag}_wave.txt")
 
     def tones(self, pif, tag):
         """Conversion gain and LO power at the RF port."""
         wave = self.wave({"pif": pif}, tag)
         power = tone_powers(wave, "v(rf)", MODEL_SETTLE, steady.WINDOW, 50.0,
-                            {"rf": BASE["flo"] - BASE["fif"], "lo": BASE["flo"]})
+                            {"rf": DRIVE["flo"] - DRIVE["fif"], "lo": DRIVE["flo"]})
         return power["rf"] - pif, power["lo"]
 
     def gain(self, pif, tag):
@@ -72,11 +60,11 @@ class ModelDeck:
 
 
 def transistor_drive(deck, pif, tag):
-    point, wave = steady.steady_point(deck, dict(BASE, pif=pif), tag, extra_saves=PORT_VECTORS)
+    point, wave = steady.steady_point(deck, dict(DRIVE, pif=pif), tag, extra_saves=PORT_VECTORS)
     if not steady.drift_ok(point, tag):
         raise BenchError(f"{tag}: the transistors' gain still drifts, so no model is fitted")
     last = float(wave["time"][-1]) - steady.WINDOW
-    return point, read_drive(wave, last, steady.WINDOW, BASE["flo"], BASE["fif"])
+    return point, read_drive(wave, last, steady.WINDOW, DRIVE["flo"], DRIVE["fif"])
 
 
 def model_op1db(model):
@@ -92,12 +80,14 @@ def model_op1db(model):
 
 
 def model_oip3(model):
-    first, second = (BASE["flo"] - tone for tone in TWO_TONE)
+    first, second = (DRIVE["flo"] - tone for tone in TWO_TONE)
     wave = model.wave({"pif": SMALL_DBM, "fif": TWO_TONE[0], "fif2": TWO_TONE[1], "second": 1},
                       "model_two_tone", TWO_TONE_WINDOW)
     spectrum = two_tone_spectrum(wave, "v(rf)", MODEL_SETTLE, TWO_TONE_WINDOW, first, second)
     for frequency, power in spectrum.items():
         print(f"# two-tone: {frequency / 1e9:.1f} GHz {power:.2f} dBm")
+    write_curve(model.folder / "two_tone.csv", ("rf_ghz", "power_dbm"),
+                [(frequency / 1e9, power) for frequency, power in spectrum.items()])
     return oip3_dbm(spectrum, first, second)
 
 
@@ -122,7 +112,7 @@ def run(folder):
         print(f"# transistors at {pif:.1f} dBm: cg {point['cg_db']:.3f} dB, LO at RF {point['lo_dbm']:.2f} dBm")
 
     parameters = fit(measured[SMALL_DBM][1], measured[compressed_dbm][1], SMALL_DBM, compressed_dbm,
-                     BASE["flo"], BASE["fif"])
+                     DRIVE["flo"], DRIVE["fif"])
     for name, value in parameters.items():
         print(f"# fit: {name} {value:.6g}")
 
@@ -133,6 +123,8 @@ def run(folder):
         print(f"# model at {pif:.1f} dBm: cg {gains[pif]:.3f} dB, "
               f"{gains[pif] - measured[pif][0]['cg_db']:+.4f} dB from the transistors, LO at RF {lo:.2f} dBm")
 
+    write_curve(folder / "model_drives.csv", ("pif_dbm", "model_cg_db", "transistor_cg_db"),
+                [(pif, gains[pif], measured[pif][0]["cg_db"]) for pif in sorted(gains)])
     show("cg_error_db", largest_error(gains, {pif: point["cg_db"] for pif, (point, _) in measured.items()}))
     show("cg_error_held_out_db", abs(gains[held_out_dbm] - measured[held_out_dbm][0]["cg_db"]))
     show("cg_db", gains[SMALL_DBM])
@@ -147,7 +139,7 @@ def main():
     except (BenchError, FitError, ToneError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
-    steady.print_cpu(started)
+    bench.print_cpu(started)
     return 0
 
 

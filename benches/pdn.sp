@@ -13,26 +13,19 @@ xdut ifp ifn lo rf en clk ready vcc vddl 0 upconverter
 * between the two fast-charge PMOS, and bot under the cascode's diode. The
 * last three are probed by their names in the extracted core, which is flat.
 
-* Supplies
-vcc vcc 0 {vdd}
-vddl vddl 0 {vddl}
+.include stimulus.sp
 
 * Timing
 * EN falls at ten from the operating point with EN high. The floating nodes
 * charge through leakage alone and take about a millisecond, so the LO and IF
-* stay off until tlo and then run for the last 2.5 ns. tstop is a round number
-* because ngspice writes a vector into a command with six digits.
+* stay off until tlo and then run for the last 2.5 ns. Both start from zero
+* phase at tlo. tstop is a round number because ngspice writes a vector into a
+* command with six digits.
 .param ten=20n tstop=2m tlo={tstop-2.5n}
+.param if_start={tlo} if_phase=0 lo_start={tlo}
 .csparam tlo={tlo}
 .csparam tstop={tstop}
-
-* IF and LO, off until tlo
-vifp sifp 0 dc 0 sin(0 {sqrt(0.2*10**(-20/10))} 2e9 {tlo} 0 0)
-vifn sifn 0 dc 0 sin(0 {sqrt(0.2*10**(-20/10))} 2e9 {tlo} 0 180)
-rifp sifp ifp 50
-rifn sifn ifn 50
-vlo slo 0 dc 0 sin(0 {sqrt(0.4*10**(4/10))} 140e9 {tlo} 0 0)
-rlo slo lo 50
+vlogate logate 0 1
 
 * EN falls, CLK runs four cycles and stops low
 * The extra corners of the EN source are breakpoints. A sine sets none where
@@ -40,13 +33,8 @@ rlo slo lo 50
 * with the long steps of the settle. The others put time points exactly on
 * the edges of the averaging windows.
 ven sen 0 pwl(0 {vddl} {ten} {vddl} {ten+75p} 0 {tlo-2n} 0 {tlo} 0 {tlo+0.5n} 0 {tlo+1.5n} 0)
-ren sen en 100
-vclk sclk 0 pulse(0 {vddl} 0.1n 75p 75p 2.425n 5n 4)
-rclk sclk clk 50
-
-* Loads
-rrf rf 0 50
-cready ready 0 5f
+vclkrun clkrun 0 pulse(0 {vddl} 0.1n 75p 75p 2.425n 5n 4)
+vclkgate clkgate 0 1
 
 * Charge meters on both supplies
 * The LO drives milliamperes of displacement current through VCC, and meas avg
@@ -66,7 +54,6 @@ cqvddl qvddl 0 1f
 rqvddl qvddl 0 1e12
 
 .control
-set num_threads=1
 
 * Settle without tmax, then 2.5 ns of LO
 * With no tmax, tstep caps the step of the settle, and ngspice's own step

@@ -1,11 +1,21 @@
 #!/usr/bin/env python3
-"""Steady-state benches of the upconverter, run with the HBT thermal nodes preset."""
+"""Steady-state benches of the upconverter, run with the HBT thermal nodes preset.
+
+Each point is two ngspice runs of the same deck. The first runs 0.6 ns with the
+LO and IF on, at a 0.2 ps step, and fits the warming of every HBT unit over one
+IF period. The second starts with each unit's thermal node preset to its
+settled rise, at a 0.1 ps step, and compares the gain in two 0.5 ns windows,
+0.25 ns and 0.75 ns after the start. A drift above 0.026 dB voids the point's
+figures. A point that drifts is run again from the same presets with 1.25 ns
+of settling, which the strongest drive of compress needs, and then with
+2.5 ns, which compress needs from -8 dBm at the cold crossing with high supply
+(ff_cold_highv). It voids if the last run still drifts. Tones are read by
+tools/tones.py over whole periods of every tone.
+"""
 
 import argparse
 import math
 import os
-import re
-import subprocess
 import sys
 import time
 from pathlib import Path
@@ -14,6 +24,9 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+from bench import DRIVE, STIMULUS, BenchError, core_node, print_cpu, show, transient, write_curve  # noqa: E402
+import bench  # noqa: E402
 from tools.tones import ToneError, read_wrdata, tone_amplitudes, tone_powers  # noqa: E402
 
 # Thermal network of one npn13G2 unit (Nx = 1) in the kit's model
@@ -34,91 +47,13 @@ DRIFT_GAP = 0.5e-9
 DRIFT_LIMIT_DB = 0.026
 LONG_SETTLE = 1.25e-9
 
+# At ff_cold_highv the LO lifts vcas by about 45 mV through the T3/T4 bases, and vcas
+# settles with a time constant near 0.8 ns, so compress from -8 dBm needs 2.5 ns there.
+LONGEST_SETTLE = 2.5e-9
+
 # RF probe of the ports bench, -20 dBm available from 50 ohm
 PROBE_VOLTS = 0.0632
 PORT_DRIFT = 0.01
-SILENT_PROBE = {"frf": 138e9, "arf": 0.0}
-
-
-class BenchError(Exception):
-    pass
-
-
-def inline(path, seen=()):
-    """The deck with the project's own .include files read in and $ROOT filled."""
-    out = []
-    for line in path.read_text().splitlines():
-        line = re.sub(r"\$ROOT\b|\$\{ROOT\}", str(ROOT), line)
-        match = re.match(r"\s*\.include\s+['\"]?([^'\"\s]+)", line, re.I)
-        if match and not os.path.isabs(match[1]):
-            other = (path.parent / match[1]).resolve()
-            if other in seen:
-                raise BenchError(f"{path}: include loop through {other}")
-            out += inline(other, (*seen, path))
-        else:
-            out.append(line)
-    return out
-
-
-def subckts(lines):
-    """{subckt name: [(instance, subckt name)]} for every .subckt in the lines, '' for the top."""
-    found, current = {"": []}, [""]
-    text = "\n".join(lines).replace("\n+", " ")
-    for line in text.splitlines():
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        head = words[0].lower()
-        if head == ".subckt":
-            current.append(words[1].lower())
-            found[current[-1]] = []
-        elif head == ".ends":
-            current.pop()
-        elif head.startswith("x"):
-            plain = [word for word in words[1:] if "=" not in word and word.lower() != "params:"]
-            found[current[-1]].append((head, plain[-1].lower()))
-    return found
-
-
-def thermal_nodes(lines):
-    """Thermal nodes of every npn13G2 instance, as ngspice names them after flattening."""
-    tree, nodes = subckts(lines), []
-
-    def walk(name, prefix):
-        for instance, kind in tree.get(name, []):
-            if kind == "npn13g2":
-                nodes.append(f"{prefix}{instance}.t")
-            elif kind in tree:
-                walk(kind, f"{prefix}{instance}.")
-
-    walk("", "")
-    return nodes
-
-
-def core_node(netlist, path):
-    """ngspice name of a net inside the core of the upconverter xdut.
-
-    The schematic core keeps its blocks as instances (xbias.xmirror.mid), while
-    the extracted core is flat and joins the same path with underscores.
-    """
-    tree = subckts(netlist)
-    if "core" not in tree:
-        raise BenchError("the netlist holds no core cell")
-    hierarchical = any(instance == path.split(".")[0] for instance, _ in tree["core"])
-    return "xdut.xcore." + (path if hierarchical else path.replace(".", "_"))
-
-
-def run_ngspice(deck, folder, name):
-    path = folder / f"{name}.sp"
-    path.write_text(deck)
-    log = folder / f"{name}.log"
-    with open(log, "w") as out:
-        done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    if done.returncode != 0 or re.search(r"(?m)^\s*Error|fatal error|Transient op failed|timestep too small", text):
-        tail = "\n".join(text.splitlines()[-15:])
-        raise BenchError(f"ngspice failed in {path} (see {log}):\n{tail}")
-    return text
 
 
 def settled_rise(time_axis, rise, fif):
@@ -146,43 +81,29 @@ def compression_point(levels, gains):
     raise BenchError(f"the gain never fell 1 dB over the IF sweep (last drop {drop[-1]:.2f} dB)")
 
 
-class Deck:
-    def __init__(self, bench, folder, maxstep):
-        self.folder = folder
+class Deck(bench.Deck):
+    """A steady-state deck: thermal presets from a first run, then a settled run."""
+
+    def __init__(self, name, folder, maxstep):
+        super().__init__(name, folder)
         self.maxstep = maxstep
-        header = os.environ.get("SIGNOFF_HEADER")
-        netlist = os.environ.get("SIGNOFF_NETLIST")
-        if not header or not netlist:
-            raise BenchError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set; run this bench through signoff")
-        self.body = [line for line in inline(ROOT / "benches" / f"{bench}.sp") if line.strip().lower() != ".end"]
-        self.netlist = Path(netlist).read_text().splitlines()
-        self.head = [f"{bench} at {os.environ.get('SIGNOFF_CORNER', '?')}", f'.include "{header}"', f'.include "{netlist}"']
-        self.thermal = thermal_nodes(self.netlist + self.body[1:])
         self.mid = core_node(self.netlist, "xbias.xmirror.mid")
         if not self.thermal:
             raise BenchError("no npn13G2 instance found under the bench's top level")
 
-    def text(self, params, presets, stop, saves, data, step=None):
+    def transient(self, params, presets, stop, saves, data, step=None, tag="run"):
         step = step or self.maxstep
-        params = SILENT_PROBE | params
-        lines = self.head + [f".param {key}={value}" for key, value in params.items()]
-        lines += self.body[1:]
-        lines += [f".ic v({node})={value:.6g}" for node, value in presets.items()]
         # reltol 1e-3 against the configuration's 1e-4 moved cg by 0.004 dB at half the CPU time
         # (Recorded runs); the step stays at 0.1 ps, because at 1e-3 a 0.2 ps step moved cg by 0.2 dB.
-        lines += [".options reltol=1e-3"]
-        lines += [".control", "set wr_singlescale", "set wr_vecnames", "save " + " ".join(saves),
-                  f"tran {step} {stop} 0 {step}",
-                  f"wrdata {data} " + " ".join(saves), ".endc", ".end"]
-        return "\n".join(lines) + "\n"
+        extra = [f".ic v({node})={value:.6g}" for node, value in presets.items()] + [".options reltol=1e-3"]
+        self.run(tag, STIMULUS | params, transient(step, stop, saves, data, step), extra)
+        return read_wrdata(self.folder / data)
 
     def presets(self, params, tag):
         """Thermal rise of every unit at its LO-on dissipation, from a short first run."""
         saves = [f"v({node})" for node in self.thermal]
-        data = f"{tag}_thermal.txt"
         # The fit needs the dissipation only. A 0.2 ps step sets the presets 2.5 % low, which moved cg by 0.005 dB at tt.
-        run_ngspice(self.text(params, {}, PRESET_FIT[1], saves, data, PRESET_STEP), self.folder, f"{tag}_preset")
-        wave = read_wrdata(self.folder / data)
+        wave = self.transient(params, {}, PRESET_FIT[1], saves, f"{tag}_thermal.txt", PRESET_STEP, f"{tag}_preset")
         time_axis = wave["time"]
         inside = (time_axis >= PRESET_FIT[0]) & (time_axis <= PRESET_FIT[1])
         if inside.sum() < 10:
@@ -193,10 +114,8 @@ class Deck:
     def settled(self, params, tag, saves, settle=SETTLE, presets=None):
         """Second run from the preset thermal state; returns the waveforms."""
         presets = self.presets(params, tag) if presets is None else presets
-        data = f"{tag}_wave.txt"
         stop = settle + DRIFT_GAP + WINDOW
-        run_ngspice(self.text(params, presets, f"{stop:.4g}", saves, data), self.folder, f"{tag}_run")
-        return read_wrdata(self.folder / data)
+        return self.transient(params, presets, f"{stop:.4g}", saves, f"{tag}_wave.txt", tag=f"{tag}_run")
 
 
 def available_if_dbm(params):
@@ -217,23 +136,25 @@ def average(wave, name, t0):
 
 
 def steady_point(deck, params, tag, extra_saves=None):
-    """Figures of one drive, run again after a longer settle if the first run still drifts.
+    """Figures of one drive, run again after longer settles while the run still drifts.
 
     Near compression the gain can still settle electrically after 0.25 ns (compress at
-    -5 dBm drifted 0.07 dB over 1 ns, falling). The second run starts from the same
-    presets, and its figures void only if its own windows drift. With extra_saves,
-    those vectors are saved too and the last run's waveforms come back with the figures.
+    -5 dBm drifted 0.07 dB over 1 ns, falling). Each later run starts from the same
+    presets, and the figures void only if the last run's own windows drift. With
+    extra_saves, those vectors are saved too and the last run's waveforms come back
+    with the figures.
     """
     saves = ["v(rf)", "i(vcc)", "i(vddl)", "v(xdut.coll_p)", "v(xdut.coll_n)", f"v({deck.mid})",
              "v(xdut.base_p)", "v(xdut.base_n)", "v(xdut.tie)"] + list(extra_saves or [])
     presets = deck.presets(params, tag)
-    for settle in (SETTLE, LONG_SETTLE):
+    settles = (SETTLE, LONG_SETTLE, LONGEST_SETTLE)
+    for number, settle in enumerate(settles):
         wave = deck.settled(params, tag, saves, settle, presets)
         point = point_figures(wave, params, saves, settle)
         if abs(point["drift_db"]) <= DRIFT_LIMIT_DB:
             break
-        if settle < LONG_SETTLE:
-            print(f"# {tag}: gain drift {point['drift_db']:.3f} dB, run again after {LONG_SETTLE * 1e9:.2f} ns of settling")
+        if number + 1 < len(settles):
+            print(f"# {tag}: gain drift {point['drift_db']:.3f} dB, run again after {settles[number + 1] * 1e9:.2f} ns of settling")
     return (point, wave) if extra_saves else point
 
 
@@ -257,16 +178,6 @@ def point_figures(wave, params, saves, settle):
     return point
 
 
-def show(name, value):
-    print(f"{name} = {value:.4f}")
-
-
-def print_cpu(started):
-    """CPU time of this script and its ngspice runs since started."""
-    children = os.times()
-    print(f"# cpu {children.children_user + children.children_system + time.process_time() - started:.0f} s")
-
-
 def drift_ok(point, tag):
     if abs(point["drift_db"]) > DRIFT_LIMIT_DB:
         print(f"# {tag}: gain drift {point['drift_db']:.3f} dB over {DRIFT_GAP * 1e9:.1f} ns voids its figures")
@@ -274,21 +185,21 @@ def drift_ok(point, tag):
     return True
 
 
-def bench_conv(deck, base):
-    point = steady_point(deck, base, "conv")
+def bench_conv(deck, drive):
+    point = steady_point(deck, drive, "conv")
     show("drift_db", point["drift_db"])
     if drift_ok(point, "conv"):
         for name in ("cg_db", "rf_dbm", "lo_dbm", "image_dbm", "pdc_mw", "icc_ma", "vbc_fwd_max_v", "tie_swing_v"):
             show(name, point[name])
 
 
-def bench_compress(deck, base):
+def bench_compress(deck, drive):
     # The sweep starts at conv's -20 dBm, at least 11 dB under the input
     # compression point at every corner, where the gain read 0.013 dB under
     # that at -30 dBm at tt.
     levels, points = [-20.0], []
     for _ in range(12):
-        params = dict(base, pif=levels[-1])
+        params = dict(drive, pif=levels[-1])
         point = steady_point(deck, params, f"compress_{len(points)}")
         print(f"# pif {levels[-1]:.1f} dBm: cg {point['cg_db']:.3f} dB, drift {point['drift_db']:.3f} dB")
         if not drift_ok(point, f"pif {levels[-1]:.1f} dBm"):
@@ -297,6 +208,8 @@ def bench_compress(deck, base):
         if points[0]["cg_db"] - point["cg_db"] >= 1.0:
             break
         levels.append(levels[-1] + (9.0 if len(levels) == 1 else 3.0))
+    write_curve(deck.folder / "compress_curve.csv", ("pif_dbm", "cg_db", "pout_dbm"),
+                [(level, point["cg_db"], level + point["cg_db"]) for level, point in zip(levels, points)])
     show("vce_ce_max_v", max(point["vce_ce_max_v"] for point in points))
     show("op1db_dbm", compression_point(levels, [point["cg_db"] for point in points]))
     show("cg_small_db", points[0]["cg_db"])
@@ -313,16 +226,18 @@ def band_edge(freqs, gains, limit, peak, step):
     return freqs[index]
 
 
-def bench_sweep(deck, base):
+def bench_sweep(deck, drive):
     los = [116e9, 122e9, 128e9, 134e9, 140e9, 146e9, 152e9, 158e9, 164e9, 170e9]
     rf, gains = [], []
     for number, flo in enumerate(los):
-        point = steady_point(deck, dict(base, flo=flo), f"sweep_{number}")
+        point = steady_point(deck, dict(drive, flo=flo), f"sweep_{number}")
         print(f"# LO {flo / 1e9:.0f} GHz: cg {point['cg_db']:.3f} dB, drift {point['drift_db']:.3f} dB")
         if not drift_ok(point, f"LO {flo / 1e9:.0f} GHz"):
             return
-        rf.append((flo - float(base["fif"])) / 1e9)
+        rf.append((flo - float(drive["fif"])) / 1e9)
         gains.append(point["cg_db"])
+    write_curve(deck.folder / "sweep_curve.csv", ("lo_ghz", "rf_ghz", "cg_db"),
+                [(flo / 1e9, frequency, gain) for flo, frequency, gain in zip(los, rf, gains)])
     peak = int(np.argmax(gains))
     limit = gains[peak] - 3.0
     low = band_edge(rf, gains, limit, peak, -1)
@@ -335,9 +250,9 @@ def bench_sweep(deck, base):
     show("cg_peak_db", gains[peak])
 
 
-def bench_trap(deck, base):
-    plain = steady_point(deck, dict(base, trap=0), "trap_off")
-    trapped = steady_point(deck, dict(base, trap=1), "trap_on")
+def bench_trap(deck, drive):
+    plain = steady_point(deck, dict(drive, trap=0), "trap_off")
+    trapped = steady_point(deck, dict(drive, trap=1), "trap_on")
     print(f"# without trap cg {plain['cg_db']:.3f} dB, with trap cg {trapped['cg_db']:.3f} dB")
     if drift_ok(plain, "without trap") and drift_ok(trapped, "with trap"):
         show("remix_gain_db", plain["cg_db"] - trapped["cg_db"])
@@ -357,7 +272,7 @@ def reflection(port, source):
 def port_reflections(wave, params, t0, ports=("if", "lo", "rf")):
     """{port: reflection} of the IF (differential), LO and RF ports over one window."""
     time_axis = wave["time"]
-    params = SILENT_PROBE | params
+    params = STIMULUS | params
     frequencies = {"if": float(params["fif"]), "lo": float(params["flo"]), "rf": float(params["frf"])}
     found = {}
     for port, (plus, minus, source_plus, source_minus) in {
@@ -377,7 +292,7 @@ def port_reflections(wave, params, t0, ports=("if", "lo", "rf")):
     return found
 
 
-def bench_ports(deck, base):
+def bench_ports(deck, drive):
     """IF and LO reflections at the conv drive, RF at 138 GHz with the IF off and the LO on.
 
     The RF port is probed with the IF off because the converted tone lands on the
@@ -386,8 +301,8 @@ def bench_ports(deck, base):
     """
     saves = ["v(ifp)", "v(ifn)", "v(sifp)", "v(sifn)", "v(lo)", "v(slo)", "v(rf)", "v(srf)"]
     found = {}
-    for tag, params, ports in (("ports_if", base, ("if", "lo")),
-                               ("ports_rf", dict(base, pif=-200.0, arf=PROBE_VOLTS), ("rf",))):
+    for tag, params, ports in (("ports_if", drive, ("if", "lo")),
+                               ("ports_rf", dict(drive, pif=-200.0, arf=PROBE_VOLTS), ("rf",))):
         wave = deck.settled(params, tag, saves)
         first = port_reflections(wave, params, SETTLE, ports)
         last = port_reflections(wave, params, SETTLE + DRIFT_GAP, ports)
@@ -413,10 +328,9 @@ def main():
     parser.add_argument("--maxstep", default=os.environ.get("STEADY_MAXSTEP", "0.1p"))
     args = parser.parse_args()
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    base = {"flo": 140e9, "fif": 2e9, "pif": -20.0, "plo": 4.0}
     started = time.process_time()
     try:
-        BENCHES[args.bench](Deck(DECKS[args.bench], folder, args.maxstep), base)
+        BENCHES[args.bench](Deck(DECKS[args.bench], folder, args.maxstep), DRIVE)
     except (BenchError, ToneError) as error:
         print(f"{args.bench}: {error}", file=sys.stderr)
         return 1

@@ -1,5 +1,16 @@
 #!/usr/bin/env python3
-"""Wake bench: power-down, two EN bursts with the timer in the run, and the settled gain."""
+"""Wake bench: power-down, two EN bursts with the timer in the run, and the settled gain.
+
+The final gain comes from a run settled as conv's is. One transient then runs
+with the timer acting in it: operation, 9.7 ns of power-down, a burst with EN
+rising 60 ps before a CLK edge, a 2 ns gap with CLK stopped, and a second burst
+with EN rising 60 ps after a CLK edge. The first burst gives the earliest READY,
+against which the settled gain is judged, and the second the latest. The LO runs
+from 1 ns before each EN rise to the end of that burst's gain trace, so ngspice
+can take long steps in power-down and while the timer counts. Each trace must
+end with the gain held within 1 dB of the final gain for 1 ns, or the run
+repeats with longer traces.
+"""
 
 import os
 import sys
@@ -9,16 +20,16 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import bench  # noqa: E402
 import steady  # noqa: E402
-from steady import BenchError, Deck, run_ngspice, show  # noqa: E402
+from bench import DRIVE, STIMULUS, BenchError, show, transient  # noqa: E402
 from tools.tones import ToneError, read_wrdata, tone_powers  # noqa: E402
 
 WINDOW = 0.5e-9
 STEP = 0.25e-9
 WITHIN_DB = 1.0
 HOLD = 1e-9
-FLO, FIF, PIF = 140e9, 2e9, -20.0
-DRIVE = {"flo": FLO, "fif": FIF, "pif": PIF, "plo": 4.0}
+FLO, FIF, PIF = DRIVE["flo"], DRIVE["fif"], DRIVE["pif"]
 
 EDGE1 = 10e-9
 EDGE2 = 40e-9
@@ -191,29 +202,21 @@ def guard_source(corners):
     return lines + ["rguard guard 0 1meg"]
 
 
-def wake_deck(deck, params, stop, saves, data):
-    lines = deck.head + [f".param {key}={value:.6g}" for key, value in params.items()]
-    lines += deck.body[1:]
+def wake_run(deck, params, tag):
+    saves = ["v(rf)", "v(en)", "v(clk)", "v(ready)", "v(xdut.coll_p)", "v(xdut.coll_n)", f"v({deck.mid})",
+             "v(xdut.vcas)"]
+    stop = max(params["edge2"] + READY_WAIT, params["lo2_off"] + 0.5e-9)
     # The timer's Icarus image cannot step back, so a step that ngspice rejects
     # after the timer has seen an edge is an error (time reversal in the shim).
     # PWL corners every 3 ps for 120 ps after each EN and CLK edge keep the steps
     # short there, where the LO is off and the steps would otherwise be long. They
     # sit 1.5 ps off the sources' own corners, since two breakpoints at one time
     # stalled the mirror's cascode unit (timestep too small at the 2.5 ns CLK edge).
-    lines += guard_source(guard_corners(params, stop))
+    extra = guard_source(guard_corners(params, stop)) + [".options reltol=1e-3"]
     # The step is left to the truncation error, which holds 0.16 ps with the
     # LO on (0.3 ps at most) and lets the LO-off stretches run at up to 20 ps.
-    lines += [".options reltol=1e-3"]
-    lines += [".control", "set wr_singlescale", "set wr_vecnames", "save " + " ".join(saves),
-              f"tran 1p {stop:.6g} 0 20p", f"wrdata {data} " + " ".join(saves), ".endc", ".end"]
-    return "\n".join(lines) + "\n"
-
-
-def wake_run(deck, params, tag):
-    saves = ["v(rf)", "v(en)", "v(clk)", "v(ready)", "v(xdut.coll_p)", "v(xdut.coll_n)", f"v({deck.mid})",
-             "v(xdut.vcas)"]
-    stop = max(params["edge2"] + READY_WAIT, params["lo2_off"] + 0.5e-9)
-    run_ngspice(wake_deck(deck, params, stop, saves, f"{tag}_wave.txt"), deck.folder, tag)
+    control = transient("1p", f"{stop:.6g}", saves, f"{tag}_wave.txt", "20p")
+    deck.run(tag, STIMULUS | params, control, extra)
     wave = read_wrdata(deck.folder / f"{tag}_wave.txt")
     vce = max(float(np.max(vector(wave, name))) for name in saves[4:7])
     return wave, vce, float(np.max(vector(wave, "v(xdut.vcas)")))
@@ -221,7 +224,7 @@ def wake_run(deck, params, tag):
 
 def settled_point(folder):
     """Gain, drift and largest voltages of a run settled the way conv's is, at the wake drive."""
-    deck = Deck("conv", folder, MAXSTEP)
+    deck = steady.Deck("conv", folder, MAXSTEP)
     saves = ["v(rf)", "v(xdut.coll_p)", "v(xdut.coll_n)", f"v({deck.mid})", "v(xdut.vcas)"]
     wave = deck.settled(DRIVE, "final", saves)
     first, _ = steady.conversion(wave, DRIVE, steady.SETTLE)
@@ -262,7 +265,7 @@ def main():
         point = settled_point(folder)
         show("drift_db", point["drift_db"])
         settled = steady.drift_ok(point, "final")
-        deck = Deck("wake", folder, MAXSTEP)
+        deck = steady.Deck("wake", folder, MAXSTEP)
         traces = TRACES
         while True:
             params = timeline(traces, held)
@@ -290,7 +293,7 @@ def main():
     except (BenchError, ToneError, WakeError) as error:
         print(f"wake: {error}", file=sys.stderr)
         return 1
-    steady.print_cpu(started)
+    bench.print_cpu(started)
     return 0
 
 

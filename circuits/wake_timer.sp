@@ -12,8 +12,10 @@ aadc [%vd(clk gnd) %vd(en gnd)] [clk_d en_d] wt_adc
 * Place one instance per deck and run it once per ngspice session, because
 * libvvp holds a single simulation. A second instance crashes ngspice, and a
 * second run (or reset) leaves READY low.
+* ngspice lowercases this path, so the image is opened from the run's working
+* folder by its bare name. The bench drivers copy build/rtl/wake_timer.vvp there.
 acosim [clk_d en_d] [ready_d] wt_rtl
-.model wt_rtl d_cosim(simulation="ivlng" sim_args=["$ROOT/build/rtl/wake_timer.vvp"]
+.model wt_rtl d_cosim(simulation="ivlng" sim_args=["wake_timer.vvp"]
 + delay=10p)
 
 * READY back to analog, into the buffer only (never straight to the port).

@@ -3,6 +3,7 @@
 import importlib.util
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -18,8 +19,10 @@ def load(name):
     return module
 
 
+bench = load("bench")
 steady = load("steady")
 wake = load("wake")
+pdn = load("pdn")
 
 
 # Thermal preset
@@ -109,7 +112,7 @@ def test_thermal_nodes_follow_the_hierarchy():
         ".ends top",
         "xdut a b top",
     ]
-    assert steady.thermal_nodes(lines) == ["xdut.xp.xq1.t", "xdut.xp.xq2.t"]
+    assert bench.thermal_nodes(lines) == ["xdut.xp.xq1.t", "xdut.xp.xq2.t"]
 
 
 # Wake
@@ -301,16 +304,16 @@ FLAT_CORE = [".subckt core base_p vbias gnd", "X12 xbias_xmirror_mid vbias gnd g
 
 
 def test_core_node_keeps_the_hierarchy_of_the_schematic():
-    assert steady.core_node(SCHEMATIC_CORE, "xbias.xmirror.mid") == "xdut.xcore.xbias.xmirror.mid"
+    assert bench.core_node(SCHEMATIC_CORE, "xbias.xmirror.mid") == "xdut.xcore.xbias.xmirror.mid"
 
 
 def test_core_node_flattens_for_the_extracted_core():
-    assert steady.core_node(FLAT_CORE, "xbias.xmirror.mid") == "xdut.xcore.xbias_xmirror_mid"
+    assert bench.core_node(FLAT_CORE, "xbias.xmirror.mid") == "xdut.xcore.xbias_xmirror_mid"
 
 
 def test_core_node_without_a_core_fails():
-    with pytest.raises(steady.BenchError, match="no core"):
-        steady.core_node([".subckt other a b", ".ends other"], "xbias.xmirror.mid")
+    with pytest.raises(bench.BenchError, match="no core"):
+        bench.core_node([".subckt other a b", ".ends other"], "xbias.xmirror.mid")
 
 
 # Tie swing and forward base-collector voltage
@@ -405,3 +408,101 @@ def test_wake_traces_are_written_per_burst(tmp_path):
     second = [row for row in rows if row[0] == "2"]
     assert float(second[0][1]) == pytest.approx(0.5, abs=1e-3)
     assert float(second[0][4]) == pytest.approx(4.0, abs=1e-3)
+
+
+# Decks and ngspice runs
+
+def test_split_control_takes_the_one_block_out():
+    netlist, control = bench.split_control(["r1 a 0 1k", ".control", "op", "print v(a)", ".endc", ".end"])
+    assert netlist == ["r1 a 0 1k"]
+    assert control == ["op", "print v(a)"]
+
+
+@pytest.mark.parametrize("lines, message", [
+    ([".control", "op", ".endc", ".control", "op", ".endc"], "more than one"),
+    ([".control", "op"], "no .endc"),
+    (["op", ".endc"], "without .control"),
+])
+def test_split_control_refuses_a_broken_block(lines, message):
+    with pytest.raises(bench.BenchError, match=message):
+        bench.split_control(lines)
+
+
+def test_deck_params_are_the_top_level_ones():
+    lines = [".param ten=20n tstop=2m tlo={tstop-2.5n}", ".subckt pair a b", ".param inner=1", ".ends pair",
+             ".param if_start={tlo} if_phase=0"]
+    assert bench.deck_params(lines) == ["ten", "tstop", "tlo", "if_start", "if_phase"]
+
+
+def test_a_parameter_that_the_deck_sets_keeps_its_value(tmp_path, monkeypatch):
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches" / "probe.sp").write_text("probe: a test deck\n.param if_phase=0\nr1 a 0 1k\n"
+                                                   ".control\nop\n.endc\n.end\n")
+    monkeypatch.setattr(bench, "ROOT", tmp_path)
+    deck = bench.Deck("probe", tmp_path, cells=False)
+    text = deck.text({"if_phase": -4.5, "pif": -20.0}, extra=["r2 a 0 2k"])
+    assert ".param pif=-20" in text and ".param if_phase=-4.5" not in text
+    assert text.count(".control") == 1 and text.index("r2 a 0 2k") < text.index(".control")
+
+
+@pytest.mark.parametrize("line", [
+    "/tmp/upconverter/wake_timer.vvp: Unable to open input file.",
+    "Instance: acosim   Message: Warning: mismatched XSPICE/co-simulator input counts: 2/0.",
+])
+def test_either_timer_warning_is_found(line):
+    assert bench.timer_warning("Doing analysis at TEMP = 27\n" + line + "\n") == line
+
+
+def test_a_run_without_a_timer_warning_passes_the_watch():
+    assert bench.timer_warning("Doing analysis at TEMP = 27\nNo. of Data Rows : 201\n") is None
+
+
+def test_a_timer_that_does_not_load_stops_the_run_at_once(tmp_path, monkeypatch):
+    image = tmp_path / "built.vvp"
+    image.write_text("#! placeholder\n")
+    monkeypatch.setattr(bench, "TIMER_IMAGE", image)
+    deck = "\n".join([
+        "timer that cannot load",
+        "vclk clk 0 pulse(0 1.2 0.1n 50p 50p 2.4n 5n)",
+        "ven en 0 1.2",
+        "aadc [clk en] [clk_d en_d] adc",
+        ".model adc adc_bridge(in_low=0.6 in_high=0.6 rise_delay=10p fall_delay=10p)",
+        "acosim [clk_d en_d] [ready_d] rtl",
+        '.model rtl d_cosim(simulation="ivlng" sim_args=["not_built.vvp"] delay=10p)',
+        "adac [ready_d] [ready] dac",
+        ".model dac dac_bridge(out_low=0 out_high=1.2 out_undef=0.6 input_load=1f t_rise=10p t_fall=10p)",
+        "rready ready 0 1k",
+        ".control", "tran 10p 1u", ".endc", ".end", ""])
+    started = time.monotonic()
+    with pytest.raises(bench.BenchError, match="wake-up timer did not load"):
+        bench.run_ngspice(deck, tmp_path, "probe")
+    assert time.monotonic() - started < 60
+    assert (tmp_path / bench.TIMER_NAME).read_text() == "#! placeholder\n"
+
+
+def test_a_missing_timer_image_fails_before_ngspice_starts(tmp_path, monkeypatch):
+    monkeypatch.setattr(bench, "TIMER_IMAGE", tmp_path / "never_built.vvp")
+    with pytest.raises(bench.BenchError, match="Icarus image .* is missing"):
+        bench.run_ngspice('title\n.model rtl d_cosim(simulation="ivlng")\n.end\n', tmp_path, "probe")
+    assert not (tmp_path / "probe.log").exists()
+
+
+def test_curves_are_written_as_csv(tmp_path):
+    bench.write_curve(tmp_path / "curve.csv", ("pif_dbm", "cg_db"), [(-20.0, 8.09861), (-11.0, 7.9)])
+    assert (tmp_path / "curve.csv").read_text() == "pif_dbm,cg_db\n-20.0000,8.0986\n-11.0000,7.9000\n"
+
+
+# Power-down figures
+
+def test_pdn_figures_are_passed_on_as_printed():
+    text = "pdn: VCC current with the LO off\nidd_ua = 1.512345678e-02\nidd_lo_off_ua = 5.0e-04\nother = 3\n"
+    assert pdn.figures(text) == {"idd_ua": "1.512345678e-02", "idd_lo_off_ua": "5.0e-04"}
+
+
+def test_a_pdn_figure_printed_twice_fails():
+    with pytest.raises(pdn.BenchError, match="twice"):
+        pdn.figures("idd_ua = 1e-2\nidd_ua = 2e-2\n")
+
+
+def test_pdn_prints_nothing_when_the_deck_voided_its_figures():
+    assert pdn.figures("pdn: VCC current still drifts with the LO on, no figures\n") == {}

@@ -1,4 +1,4 @@
-"""Readers of the datasheet plots, on logs with known contents."""
+"""Readers of the datasheet plots, on curves with known contents."""
 
 import sys
 from pathlib import Path
@@ -16,50 +16,43 @@ def write(path, text):
     return path
 
 
-def sweep_log(points):
-    return "".join(f"# LO {116 + 6 * number} GHz: cg {3.0 + number:.3f} dB, drift 0.015 dB\n" for number in range(points))
+def sweep_curve(points):
+    rows = "".join(f"{116 + 6 * number:.4f},{114 + 6 * number:.4f},{3.0 + number:.4f}\n" for number in range(points))
+    return "lo_ghz,rf_ghz,cg_db\n" + rows
 
 
-def test_sweep_points_give_rf_frequency_and_gain(tmp_path):
-    log = write(tmp_path / "command.log", sweep_log(10) + "bw_ghz = 39.9\n")
-    rf, gain = plots.sweep_points(log)
-    assert rf[:2] == pytest.approx([114.0, 120.0])
-    assert gain[-1] == pytest.approx(12.0)
+def test_sweep_curve_gives_rf_frequency_and_gain(tmp_path):
+    curve = plots.read_curve(write(tmp_path / "sweep_curve.csv", sweep_curve(10)), ("rf_ghz", "cg_db"), 10)
+    assert curve["rf_ghz"][:2] == pytest.approx([114.0, 120.0])
+    assert curve["cg_db"][-1] == pytest.approx(12.0)
 
 
 def test_a_sweep_with_a_missing_point_fails(tmp_path):
     with pytest.raises(plots.PlotError, match="not 10"):
-        plots.sweep_points(write(tmp_path / "command.log", sweep_log(9)))
+        plots.read_curve(write(tmp_path / "sweep_curve.csv", sweep_curve(9)), ("rf_ghz", "cg_db"), 10)
 
 
-def test_model_and_two_tone_lines_are_read_as_the_model_bench_prints_them(tmp_path):
-    log = write(tmp_path / "model" / "tt" / "command.log",
-                "# model at -20.0 dBm: cg 8.105 dB, +0.0001 dB from the transistors, LO at RF -50.15 dBm\n"
-                "# two-tone: 138.0 GHz -12.00 dBm\n# two-tone: 137.9 GHz -12.02 dBm\n"
-                "# two-tone: 138.1 GHz -56.56 dBm\n# two-tone: 137.8 GHz -56.58 dBm\n")
-    rows = plots.matches(log.read_text().splitlines(), plots.MODEL_LINE, log)
-    assert rows == [{"pif": -20.0, "cg": 8.105}]
-    tones = plots.matches(log.read_text().splitlines(), plots.TWO_TONE_LINE, log, 4)
-    assert [row["f"] for row in tones] == [138.0, 137.9, 138.1, 137.8]
-    assert tones[2]["p"] == pytest.approx(-56.56)
+def test_compress_curve_keeps_its_order(tmp_path):
+    path = write(tmp_path / "compress_curve.csv", "pif_dbm,cg_db,pout_dbm\n-20.0,7.665,-12.335\n-5.0,5.247,0.247\n")
+    curve = plots.read_curve(path, ("pif_dbm", "cg_db", "pout_dbm"))
+    assert curve["pif_dbm"] == [-20.0, -5.0]
+    assert curve["pout_dbm"] == pytest.approx([-12.335, 0.247])
 
 
-def test_compress_points_keep_their_order(tmp_path):
-    log = write(tmp_path / "command.log", "# pif -20.0 dBm: cg 7.665 dB, drift 0.022 dB\n"
-                "# compress_4: gain drift 0.071 dB, run again after 1.25 ns of settling\n"
-                "# pif -5.0 dBm: cg 5.247 dB, drift 0.025 dB\n")
-    assert plots.compress_points(log) == ([-20.0, -5.0], [7.665, 5.247])
+def test_a_curve_without_its_column_fails(tmp_path):
+    path = write(tmp_path / "two_tone.csv", "rf_ghz,power\n138.0,-12.0\n")
+    with pytest.raises(plots.PlotError, match="no column power_dbm"):
+        plots.read_curve(path, ("rf_ghz", "power_dbm"))
 
 
-def test_a_log_without_the_lines_fails(tmp_path):
-    log = write(tmp_path / "command.log", "op1db_dbm = -0.74\n")
-    with pytest.raises(plots.PlotError, match="holds no line"):
-        plots.compress_points(log)
+def test_an_empty_curve_fails(tmp_path):
+    with pytest.raises(plots.PlotError, match="no row"):
+        plots.read_curve(write(tmp_path / "model_drives.csv", "pif_dbm,model_cg_db\n"), ("pif_dbm", "model_cg_db"))
 
 
-def test_a_missing_log_fails(tmp_path):
+def test_a_missing_curve_fails(tmp_path):
     with pytest.raises(plots.PlotError, match="missing"):
-        plots.sweep_points(tmp_path / "command.log")
+        plots.read_curve(tmp_path / "sweep_curve.csv", ("rf_ghz",))
 
 
 def test_wake_traces_split_by_burst(tmp_path):
@@ -77,6 +70,13 @@ def test_a_garbled_wake_trace_fails(tmp_path):
         plots.wake_traces(path)
 
 
-def test_two_tone_plot_needs_the_model_log(tmp_path):
+def test_two_tone_plot_needs_the_model_curve(tmp_path):
     with pytest.raises(plots.PlotError, match="missing"):
+        plots.plot_two_tone(tmp_path, tmp_path, "a test")
+
+
+def test_two_tone_plot_takes_four_tones(tmp_path):
+    write(tmp_path / "model" / "tt" / "two_tone.csv",
+          "rf_ghz,power_dbm\n138.0,-12.0\n137.9,-12.02\n138.1,-56.56\n")
+    with pytest.raises(plots.PlotError, match="3 rows, not 4"):
         plots.plot_two_tone(tmp_path, tmp_path, "a test")

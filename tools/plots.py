@@ -1,9 +1,8 @@
 #!/usr/bin/env python3
-"""Datasheet plots, drawn from the logs and files of a signoff run."""
+"""Datasheet plots, drawn from the curves that the benches of a signoff run write."""
 
 import argparse
 import csv
-import re
 import sys
 from pathlib import Path
 
@@ -12,63 +11,47 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-SWEEP_LINE = re.compile(r"^# LO (?P<lo>[-\d.]+) GHz: cg (?P<cg>[-\d.]+) dB")
-COMPRESS_LINE = re.compile(r"^# pif (?P<pif>[-\d.]+) dBm: cg (?P<cg>[-\d.]+) dB")
-MODEL_LINE = re.compile(r"^# model at (?P<pif>[-\d.]+) dBm: cg (?P<cg>[-\d.]+) dB")
-TWO_TONE_LINE = re.compile(r"^# two-tone: (?P<f>[-\d.]+) GHz (?P<p>[-\d.]+) dBm")
-IF_GHZ = 2.0
 SWEEP_POINTS = 10
 MODEL_DRIVES = 3
+TONES = 4
 
 
 class PlotError(Exception):
     pass
 
 
-def read_log(path):
+def read_curve(path, columns, count=None):
+    """{column: [values]} of a bench's CSV curve; count, when given, is how many rows there must be."""
     if not path.is_file():
         raise PlotError(f"{path} is missing")
-    return path.read_text(errors="replace").splitlines()
-
-
-def matches(lines, pattern, path, count=None):
-    """Rows of the lines that match pattern, as floats; count, when given, is how many there must be."""
-    found = [match.groupdict() for match in map(pattern.match, lines) if match]
-    if not found:
-        raise PlotError(f"{path} holds no line like {pattern.pattern}")
-    if count is not None and len(found) != count:
-        raise PlotError(f"{path} holds {len(found)} lines like {pattern.pattern}, not {count}")
-    try:
-        return [{key: float(value) for key, value in row.items()} for row in found]
-    except ValueError as error:
-        raise PlotError(f"{path}: {error}") from error
-
-
-def sweep_points(path):
-    rows = matches(read_log(path), SWEEP_LINE, path, SWEEP_POINTS)
-    return [row["lo"] - IF_GHZ for row in rows], [row["cg"] for row in rows]
-
-
-def compress_points(path):
-    rows = matches(read_log(path), COMPRESS_LINE, path)
-    return [row["pif"] for row in rows], [row["cg"] for row in rows]
+    with open(path, newline="") as handle:
+        reader = csv.DictReader(handle)
+        missing = [column for column in columns if column not in (reader.fieldnames or [])]
+        if missing:
+            raise PlotError(f"{path} has no column {', '.join(missing)}")
+        curve = {column: [] for column in columns}
+        for row in reader:
+            try:
+                for column in columns:
+                    curve[column].append(float(row[column]))
+            except (TypeError, ValueError) as error:
+                raise PlotError(f"{path}: garbled row {row}") from error
+    rows = len(curve[columns[0]])
+    if rows == 0:
+        raise PlotError(f"{path} holds no row")
+    if count is not None and rows != count:
+        raise PlotError(f"{path} holds {rows} rows, not {count}")
+    return curve
 
 
 def wake_traces(path):
-    if not path.is_file():
-        raise PlotError(f"{path} is missing")
+    curve = read_curve(path, ("burst", "after_en_ns", "gain_db", "final_db", "ready_ns"))
     traces = {}
-    with open(path, newline="") as handle:
-        for row in csv.DictReader(handle):
-            try:
-                burst = traces.setdefault(int(row["burst"]), {"time": [], "gain": []})
-                burst["time"].append(float(row["after_en_ns"]))
-                burst["gain"].append(float(row["gain_db"]))
-                burst["final"], burst["ready"] = float(row["final_db"]), float(row["ready_ns"])
-            except (KeyError, TypeError, ValueError) as error:
-                raise PlotError(f"{path}: garbled row {row}") from error
-    if not traces:
-        raise PlotError(f"{path} holds no trace")
+    for burst, time, gain, final, ready in zip(*curve.values()):
+        trace = traces.setdefault(int(burst), {"time": [], "gain": []})
+        trace["time"].append(time)
+        trace["gain"].append(gain)
+        trace["final"], trace["ready"] = final, ready
     return traces
 
 
@@ -83,7 +66,8 @@ def finish(figure, axes, title, source, path):
 
 
 def plot_sweep(run, out, source):
-    rf, gain = sweep_points(run / "sweep" / "tt" / "command.log")
+    curve = read_curve(run / "sweep" / "tt" / "sweep_curve.csv", ("rf_ghz", "cg_db"), SWEEP_POINTS)
+    rf, gain = curve["rf_ghz"], curve["cg_db"]
     figure, axes = plt.subplots(figsize=(5, 3.2))
     axes.plot(rf, gain, "o-")
     peak = max(gain)
@@ -94,8 +78,8 @@ def plot_sweep(run, out, source):
 
 
 def plot_compress(run, out, source):
-    pif, gain = compress_points(run / "compress" / "tt" / "command.log")
-    pout = [level + cg for level, cg in zip(pif, gain)]
+    curve = read_curve(run / "compress" / "tt" / "compress_curve.csv", ("pif_dbm", "cg_db", "pout_dbm"))
+    pif, gain, pout = curve["pif_dbm"], curve["cg_db"], curve["pout_dbm"]
     figure, axes = plt.subplots(figsize=(5, 3.2))
     axes.plot(pif, pout, "o-", label="output power (dBm)")
     axes.set_xlabel("IF power available (dBm)")
@@ -103,10 +87,8 @@ def plot_compress(run, out, source):
     second = axes.twinx()
     second.plot(pif, gain, "s--", color="tab:red", label="gain (dB)")
     second.set_ylabel("Conversion gain (dB)", color="tab:red")
-    model = run / "model" / "tt" / "command.log"
-    rows = matches(read_log(model), MODEL_LINE, model, MODEL_DRIVES)
-    second.plot([row["pif"] for row in rows], [row["cg"] for row in rows], "x", color="tab:green",
-                markersize=8, label="model gain (dB)")
+    model = read_curve(run / "model" / "tt" / "model_drives.csv", ("pif_dbm", "model_cg_db"), MODEL_DRIVES)
+    second.plot(model["pif_dbm"], model["model_cg_db"], "x", color="tab:green", markersize=8, label="model gain (dB)")
     lines = axes.get_legend_handles_labels()
     more = second.get_legend_handles_labels()
     axes.legend(lines[0] + more[0], lines[1] + more[1], fontsize=7, loc="lower right")
@@ -128,10 +110,8 @@ def plot_wake(run, out, source, corner):
 
 
 def plot_two_tone(run, out, source):
-    path = run / "model" / "tt" / "command.log"
-    rows = matches(read_log(path), TWO_TONE_LINE, path, 4)
-    frequency = [row["f"] for row in rows]
-    power = [row["p"] for row in rows]
+    curve = read_curve(run / "model" / "tt" / "two_tone.csv", ("rf_ghz", "power_dbm"), TONES)
+    frequency, power = curve["rf_ghz"], curve["power_dbm"]
     figure, axes = plt.subplots(figsize=(5, 3.2))
     floor = min(power) - 10
     axes.vlines(frequency, floor, power)

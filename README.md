@@ -84,7 +84,11 @@ The tests, which CI runs through `.ci/run`, are:
 make test
 ```
 
-`make test` runs the Python tests, then `signoff run` on both configurations, then the datasheet plots into build/plots. `signoff/core.toml` holds DRC, LVS and extraction of the drawn core, the cg_core row on the extracted core, and the drawing fault. `signoff/upconverter.toml` holds every bench at every corner with the mismatch samples, the model, the timer's bench, reset test and flow, and three planted faults. `make gds` builds the core's layout into build/gds/core.gds, and `make layout-png` redraws its picture. `make model` compiles the Verilog-A model, `make flow` runs the timer through OpenROAD into build/flow, and `make plots` redraws the datasheet's plots from the last signoff run. Any single bench runs at one corner with `make bench BENCH=wake CORNER=ss_cold`.
+`make test` runs the Python tests, then `signoff run` on both configurations, then the datasheet plots into build/plots. `signoff/core.toml` holds DRC, LVS and extraction of the drawn core, the cg_core row on the extracted core, and the drawing fault. `signoff/upconverter.toml` holds every bench at every corner with the mismatch samples, the model, the timer's bench, reset test and flow, and three planted faults. Any single bench runs at one corner with `make bench BENCH=wake CORNER=ss_cold`. `make gds` builds the core's layout into build/gds/core.gds and `make layout-png` redraws its picture. `make model` compiles the Verilog-A model, `make flow` runs the timer through OpenROAD into build/flow, and `make plots` redraws the datasheet's plots from the curves that the last signoff run wrote. `make crossings` runs the benches at the crossings of the specification's ranges, outside CI.
+
+The benches are conv (conversion at the standard drive), compress, sweep, trap, ports, wake, pdn, model, loop, cascode, timer and flow. [Recorded runs](doc/runs.md) describes each, with its CPU time. Every bench that drives the macro at its ports takes its sources and loads from `benches/stimulus.sp`, and every bench driver runs ngspice through `benches/bench.py`, which stops a run at once if the timer's Icarus image does not load.
+
+CI_TIME_PLACEHOLDER
 
 The project needs these tools, all present on the team's machines:
 
@@ -99,40 +103,22 @@ The project needs these tools, all present on the team's machines:
 | KLayout | the kit's PCells for the drawn core, and its picture |
 | Python 3 with numpy, pytest, gdstk and matplotlib | tone extraction, bench drivers, the model fit, the layout script, plots and tests (CI installs the packages) |
 
-## Benches
-
-The limits are the specification's, copied unchanged into `signoff/upconverter.limits.toml` and `signoff/core.limits.toml`. `signoff/upconverter.toml` adds the benches, the cells and the project's own rows. Every bench that runs the core reaches it through its cell, so it simulates the netlist extracted from the drawn core. CPU times are for one corner at tt, as each command bench prints them ("# cpu") in the CI run quoted above. The plain decks (pdn, loop and cascode) print none, so their times are user plus system time of a `signoff sim` run at tt of the same sources.
-
-| Bench | What it runs | Figures | CPU time |
-|---|---|---|---|
-| conv | IF -20 dBm, LO 4 dBm at 140 GHz, EN high, CLK running, thermal presets | cg_db, rf_dbm, lo_dbm, image_dbm, pdc_mw, drift_db, tie_swing_v, vbc_fwd_max_v | 73 s |
-| compress | conv's drive with the IF at -20 dBm, then from -11 dBm up in 3 dB steps until the gain falls 1 dB | op1db_dbm, vce_ce_max_v | 5.6 min |
-| sweep | ten LO frequencies from 116 to 170 GHz, tt only | bw_ghz, band_low_ghz, band_high_ghz | 11.1 min |
-| trap | conv on the macro and on a copy with a 2 GHz trap at each interstage node, tt only | remix_gain_db | 2.5 min |
-| wake | a settled run for the final gain, then operation, 9.7 ns of power-down and two bursts 2 ns apart with the timer acting, gain in 0.5 ns windows stepped by 0.25 ns | t_wake_ns, ready_margin_ns, ready_latest_ns, vce_ce_max_v, vcas_max_v | 9.1 min |
-| model | the transistors at three IF drives, the model fitted and run at the same drives, its IF sweep and a two-tone run | cg_error_db, cg_db, op1db_dbm, oip3_dbm | 3.5 min |
-| ports | conv's drive for the IF and LO reflections, then the IF off and a 138 GHz probe at the RF port | if_s11_db, lo_s11_db, rf_s22_db | 2.2 min |
-| pdn | EN falls from operation, 2 ms of power-down with the RF off, then 2.5 ns with the LO and IF on, at 85 C | idd_ua | 2.6 min |
-| loop | beta-helper loop opened at the helper base, Middlebrook double injection, idle and LO-on bias | pm_deg | 6 s |
-| cascode | common-mode impedance on both sides of the T3/T4 emitters, 20 pH and 40 pH routes, LO-on bias | emit_re_min_ohm, margin_ohm | 9 s |
-| timer | the timer's self-checking bench and its reset test in Icarus, once | failures, reset_unknowns | a few seconds |
-| flow | the timer through the OpenROAD flow scripts once, with slow and fast Liberty, a 5 % derate, our own power grid and the fill placed before routing | setup and hold slack at both corners, route_violations | 1.5 min |
-
-That `.ci/run`, in a clean clone with an empty HOME, with both configurations, the four planted faults and the plots, took 28.9 minutes of wall time on eight cores and 169.2 CPU minutes (166.0 user and 3.2 system, from `time .ci/run`). The 63 conv runs are 74 of those minutes. The same work has taken up to 11 % more CPU time from one run to the next on this machine, which would still leave it under 190 minutes ([Recorded runs](doc/runs.md), CPU time). A clean-clone run of commit 9919113, which changed only the documents and plots, gave the same figures in 29.4 minutes and 167.8 CPU minutes (164.5 user and 3.4 system), and one of commit 33c3008, after the review's mends to the plot script, the reset test and the documents, gave them again in 27.9 minutes and 152.2 CPU minutes (149.1 user and 3.1 system). signoff starts the runs in the order of the locked rows, which list the longest benches first, and runs the planted faults last.
-
-The steady-state benches (conv, compress, sweep and trap) run through `benches/steady.py`. Each point is two ngspice runs of the same deck. The first runs 0.6 ns with the LO and IF on, at a 0.2 ps step, and fits the warming of every HBT unit over one IF period. The second starts with each unit's thermal node preset to its settled rise, at a 0.1 ps step, and compares the gain in two 0.5 ns windows, 0.25 ns and 0.75 ns after the start. A drift above 0.026 dB voids the point's figures. A preset error decays with the units' 4.9 ns time constant, so that limit holds the preset error a little tighter than the 0.05 dB over 1 ns that the benches used before ([Recorded runs](doc/runs.md), CPU time). A point that drifts is run once more from the same presets with 1.25 ns of settling, which the strongest drive of compress needs, and voids if it still drifts. The IF starts 4.5 deg early so that its coupling capacitors start at their steady-state charge. Tones are read by `tools/tones.py` over whole periods of every tone.
-
-The wake bench (`benches/wake.py`) takes the final gain from a settled run made the same way, then runs one transient with the timer acting in it: operation, 9.7 ns of power-down, a burst with EN rising 60 ps before a CLK edge, a 2 ns gap with CLK stopped, and a second burst with EN rising 60 ps after a CLK edge. The first burst gives the earliest READY, against which the settled gain is judged, and the second the latest. The LO runs from 1 ns before each EN rise to the end of that burst's gain trace, and is off in power-down and while the timer counts towards READY, so ngspice can take long steps there. Each trace must end with the gain held within 1 dB of the final gain for 1 ns, or the run repeats with longer traces. A run with the LO held on (`WAKE_LO_HELD=1`) read the first burst 0.25 ns slower at tt on the schematic, so the first burst's wake-up time can be one window step optimistic.
-
 ## Open items
 
 Everything not met is listed in `signoff/pending`, which CI prints with the sign-off. Two items remain. The remixing stretch row is missed, and three recorded attempts on the interstage line showed it out of reach at these sizes. The worst LO-leakage sample at ff_hot meets its limit but not the -27 dBm that we aim at, and the next step towards it, 32 units a device for T1/T2, needs both arrays redrawn. The four planted faults are caught: the second LO splitter capacitor landing on the wrong base (cg_typ), the column lines of both arrays drawn one row short (LVS of the core), the output match capacitor drawn with a tenth of its side, so a hundredth of its capacitance (the model's 1-dB compression point), and the timer's second synchroniser flop loaded with a constant (the timer bench).
 
-## Documents
+## Folders
 
-- [Datasheet](doc/datasheet.md) describes the macro for its users, with the plots of its main curves.
-- [Behavioural model](model/README.md) gives the model's equations and parameters.
-- [Design review findings](doc/design_review.rst) keeps the review's failing cases with their fixes and the benches that cover them.
-- [Design failures](doc/failures.md) lists each failure met during bring-up, with its cause and fix.
-- [Recorded runs](doc/runs.md) holds the runs made outside CI (mismatch and its split by device group, the drawn core's parasitics, the crossings, step size, compression at ss_cold) and the CPU times.
-- [npn13G2 unit tables](doc/tables/README.md) are the gm/IC and fT tables the HBTs were sized from.
+| Folder | Holds |
+|---|---|
+| circuits | the blocks as SPICE subcircuits, the top with its port blocks and interstage lines, the lumped passives |
+| layout | the drawn core's script and the script of its picture |
+| benches | the testbench decks, their drivers, the shared stimulus and the shared bench module |
+| rtl | the wake-up timer |
+| model | the Verilog-A model and its [equations](model/README.md) |
+| flow | the timer through the OpenROAD flow scripts |
+| signoff | both configurations, the locked limits and the pending list |
+| studies | the crossings and the mismatch split, run outside CI |
+| tools | tone extraction, the model fit, the datasheet plots, the unit tables and the flow report |
+| tests | the Python tests, their cases and the planted faults |
+| doc | the [datasheet](doc/datasheet.md), the [design review findings](doc/design_review.rst), the [design failures](doc/failures.md), the [recorded runs](doc/runs.md), the plots and the [npn13G2 unit tables](doc/tables/README.md) |

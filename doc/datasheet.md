@@ -103,11 +103,10 @@ The timer's own bench runs 300 EN bursts of random length in Icarus against a mo
 | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | Model gain less the transistors', largest of the three drives | at most 1 dB | 0.082 dB | 0.091 dB | 0.124 dB |
-| The same at the drive kept out of the fit | | 0.082 dB | 0.091 dB | 0.124 dB |
 | Model output 1-dB compression point (transistors' in the table above) | at least -6 dBm at tt, our own | 0.35 dBm | -2.12 dBm | 2.78 dBm |
 | Model OIP3, two IF tones at 2.0 and 2.1 GHz (stretch) | at least 4 dBm | 10.2 dBm | 7.7 dBm | 12.6 dBm |
 
-At the two fitted drives the model meets the transistors by construction, so the held-out drive is the real test of its shape. A tanh compresses more gently than the transistors, so the model's 1-dB point reads higher than the compress bench's, and its OIP3 should be taken as optimistic by about as much.
+At the two fitted drives the model meets the transistors by construction, so the largest of the three errors comes from the drive kept out of the fit, which is the real test of its shape. A tanh compresses more gently than the transistors, so the model's 1-dB point reads higher than the compress bench's, and its OIP3 should be taken as optimistic by about as much.
 
 ![Two-tone spectrum from the model](plots/two_tone.png)
 

@@ -97,3 +97,7 @@ The model bench first fitted the limiting voltage at a fixed -7 dBm of IF. That 
 ## CI went over its CPU budget
 
 With the model, ports, timer and flow benches in it, a clean-clone `.ci/run` took 191.9 CPU minutes, and the next run of nearly the same commit took 211.2 minutes and 37.2 minutes of wall time on the same quiet machine, because the machine ran about 11 % slower. The budget had been met with too little room. compress dropped a point that decides no figure, and the steady benches compare their drift windows 0.5 ns apart with the drift limit scaled to bound a preset error as tightly as before, which brought the run to 169 CPU minutes (*Recorded runs*, CPU time).
+
+## The timer did not load from a folder with capital letters
+
+ngspice lowercases the path in a d_cosim model line, so a clone under a folder with a capital letter could not open build/rtl/wake_timer.vvp. ngspice only warned ('Unable to open input file', then 'mismatched XSPICE/co-simulator input counts: 2/0') and went on without the timer. The steady-state benches printed their figures without it, the wake bench failed with a misleading 'READY never rose', and some runs hung at the first transient step until the bench's time-out. The timer's model line now names the image without a folder, every bench driver copies the image into its run folder before ngspice starts, and the shared run function stops ngspice at the first of either warning with a message that names the timer. pdn, a plain deck until then, became a command bench so that it runs the same way, and loop and cascode include no timer.

@@ -2,6 +2,12 @@
 
 These are the runs made outside CI, and the runs that set the sizes before they were frozen. Every figure here is from the transistor-level schematic with the lumped passives and estimated wire loads, run by `signoff sim` on this machine unless a line says otherwise. CI repeats the sign-off runs on every landing, so the README's results table is the place for the current figures.
 
+## Benches
+
+The limits are the specification's, copied unchanged into `signoff/upconverter.limits.toml` and `signoff/core.limits.toml`, and `signoff/upconverter.toml` adds the benches, the cells and the project's own rows. Every bench that runs the core reaches it through its cell, so it simulates the netlist extracted from the drawn core. The benches that drive the macro at its ports (conv, compress, sweep, trap, ports, wake, pdn and the transistor runs of model) take their supplies, sources and loads from `benches/stimulus.sp`, and each gives only the time shapes of EN, CLK and the LO gate. Their drivers share `benches/bench.py`, which writes each deck on the header and cells that signoff made for the run, copies the timer's Icarus image into the run folder, and runs ngspice with its error checks. loop and cascode are plain decks without the timer. The CPU times are for one corner at tt, as each command bench prints them ("# cpu") in the CI run that the README quotes, and for loop and cascode the user plus system time of a `signoff sim` run at tt.
+
+BENCH_TABLE_PLACEHOLDER
+
 ## Step size and tolerance
 
 We held the maximum step at 0.1 ps until one comparison showed that 0.2 ps moves no figure by more than 0.1 dB. The comparison was run on conv at tt with the first-cut sizes (LO splitter 60 fF, 15 pH and 200 fF, reference current 100 uA), by calling `benches/steady.py conv` directly on the header and netlist that `signoff sim` had written, with the first cut's `STEADY_STUDY=1`.
