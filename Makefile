@@ -69,10 +69,8 @@ crossings: rtl gds model
 	for corner in ff_hot_lowv active_fast_passive_slow active_slow_passive_fast; do \
 		$(SIGNOFF) sim studies/crossings.toml conv loop cascode --corner $$corner --samples 0; \
 	done
-	for corner in cold_highv_slow_n cold_highv_fast_n ff_cold_highv; do \
-		$(SIGNOFF) sim studies/crossings.toml conv compress sweep trap ports wake pdn model loop cascode \
-			--corner $$corner --samples 0; \
-	done
+	$(SIGNOFF) sim studies/crossings.toml sweep wake compress model pdn trap ports conv loop cascode \
+		--corner cold_highv_slow_n,cold_highv_fast_n,ff_cold_highv --samples 0 --out build/signoff/crossings_cold
 
 compress-cold: rtl model
 	$(SIGNOFF) sim $(CONFIG) compress --corner ss_cold --samples 0

@@ -28,6 +28,13 @@ TT_INPUT_P1DB_DBM = -7.1
 TT_SUPPLY_CURRENT = 14.95e-3
 BELOW_P1DB_DB = 0.7
 
+# Where the knee is sharper than at the three corners, the predicted drive can lie far past
+# it (6.1 dB of compression at ff_cold_highv). A drive compressed by more than 1.5 dB is then
+# replaced by a bisection in dB towards -20 dBm, until one lies between 0.4 and 1.5 dB.
+MOST_COMPRESSION_DB = 1.5
+LEAST_COMPRESSION_DB = 0.4
+SEARCH_STEPS = 3
+
 MODEL_STEP = "0.1p"
 MODEL_SETTLE = 0.25e-9
 SWEEP_START_DBM = -16.0
@@ -98,11 +105,27 @@ def compressed_level(small):
     return round(TT_INPUT_P1DB_DBM - BELOW_P1DB_DB + 25 * math.log10(current / TT_SUPPLY_CURRENT), 1)
 
 
+def compressed_drive(deck, small_gain, predicted):
+    """(level, transistor drive) of the compressed point, searched for where the prediction overshoots."""
+    low, high, level, tag = SMALL_DBM, predicted, predicted, "compressed"
+    for step in range(SEARCH_STEPS + 1):
+        drive = transistor_drive(deck, level, tag)
+        compression = small_gain - drive[0]["cg_db"]
+        if compression <= MOST_COMPRESSION_DB and (step == 0 or compression >= LEAST_COMPRESSION_DB):
+            return level, drive
+        print(f"# compressed drive at {level:.1f} dBm is compressed by {compression:.2f} dB")
+        low, high = (low, level) if compression > MOST_COMPRESSION_DB else (level, high)
+        level, tag = round((low + high) / 2, 1), f"compressed_{step + 1}"
+    raise BenchError(f"no drive between {SMALL_DBM:.1f} and {predicted:.1f} dBm is compressed by "
+                     f"{LEAST_COMPRESSION_DB} to {MOST_COMPRESSION_DB} dB after {SEARCH_STEPS} steps")
+
+
 def run(folder):
     deck = steady.Deck("conv", folder, "0.1p")
     measured = {SMALL_DBM: transistor_drive(deck, SMALL_DBM, "small")}
-    compressed_dbm = compressed_level(measured[SMALL_DBM][1])
-    measured[compressed_dbm] = transistor_drive(deck, compressed_dbm, "compressed")
+    compressed_dbm, measured_compressed = compressed_drive(deck, measured[SMALL_DBM][0]["cg_db"],
+                                                           compressed_level(measured[SMALL_DBM][1]))
+    measured[compressed_dbm] = measured_compressed
     # A third drive, halfway in dB, is kept out of the fit. At the two fitted
     # drives the model meets the transistors by construction, so only this one
     # tests the tanh's shape.

@@ -7,10 +7,10 @@ IF period. The second starts with each unit's thermal node preset to its
 settled rise, at a 0.1 ps step, and compares the gain in two 0.5 ns windows,
 0.25 ns and 0.75 ns after the start. A drift above 0.026 dB voids the point's
 figures. A point that drifts is run again from the same presets with 1.25 ns
-of settling, which the strongest drive of compress needs, and then with
-2.5 ns, which compress needs from -8 dBm at the cold crossing with high supply
-(ff_cold_highv). It voids if the last run still drifts. Tones are read by
-tools/tones.py over whole periods of every tone.
+of settling, which the strongest drive of compress needs, then with 2.5 ns and
+5 ns, which the most compressed drives need at the cold crossing with high
+supply (ff_cold_highv). It voids if the last run still drifts. Tones are read
+by tools/tones.py over whole periods of every tone.
 """
 
 import argparse
@@ -48,8 +48,9 @@ DRIFT_LIMIT_DB = 0.026
 LONG_SETTLE = 1.25e-9
 
 # At ff_cold_highv the LO lifts vcas by about 45 mV through the T3/T4 bases, and vcas
-# settles with a time constant near 0.8 ns, so compress from -8 dBm needs 2.5 ns there.
-LONGEST_SETTLE = 2.5e-9
+# settles with a time constant near 0.8 ns, so compress from -8 dBm needs 2.5 ns there
+# and the model's compressed drive, further into compression, 5 ns.
+LONGER_SETTLES = (2.5e-9, 5e-9)
 
 # RF probe of the ports bench, -20 dBm available from 50 ohm
 PROBE_VOLTS = 0.0632
@@ -147,7 +148,7 @@ def steady_point(deck, params, tag, extra_saves=None):
     saves = ["v(rf)", "i(vcc)", "i(vddl)", "v(xdut.coll_p)", "v(xdut.coll_n)", f"v({deck.mid})",
              "v(xdut.base_p)", "v(xdut.base_n)", "v(xdut.tie)"] + list(extra_saves or [])
     presets = deck.presets(params, tag)
-    settles = (SETTLE, LONG_SETTLE, LONGEST_SETTLE)
+    settles = (SETTLE, LONG_SETTLE, *LONGER_SETTLES)
     for number, settle in enumerate(settles):
         wave = deck.settled(params, tag, saves, settle, presets)
         point = point_figures(wave, params, saves, settle)

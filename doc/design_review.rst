@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was reviewed twice before the first cut was built, by reading and arithmetic only. The first review gave R1 to R11, the second gave S1 to S3. The first cut was then reviewed from its netlists and waveforms (C1 to C6), and the plan for the drawn core, the model and CI time from the landed project (D1 to D5). The tables keep each failing case, what was done about it in the design, and the bench or run that now covers it. Figures quoted here name their runs, which are listed in *Recorded runs* or are the CI run that the README quotes.
+The plan was reviewed twice before the first cut was built, by reading and arithmetic only. The first review gave R1 to R11, the second gave S1 to S3. The first cut was then reviewed from its netlists and waveforms (C1 to C6), the plan for the drawn core, the model and CI time from the landed project (D1 to D5), and the drawn core and its benches from a signed-off CI run and runs outside CI (E1 to E9). The tables keep each failing case, what was done about it in the design, and the bench or run that now covers it. Figures quoted here name their runs, which are listed in *Recorded runs* or are the CI run that the README quotes.
 
 .. list-table::
    :header-rows: 1
@@ -164,3 +164,28 @@ Review of the plan for the drawn core
      - The layout fault patches layout/core.py and rebuilds the GDS with ``make gds``. The model's circuit fault is a slip in the output balun, which stays schematic, and it moves the model's fitted compression.
      - faults check of both configurations
 
+
+Review of the drawn core
+------------------------
+
+E1 to E7 concern the drawing and its benches at 140 GHz (route inductance, pin placement, supply network, balun imbalance, headroom, current density and the IF match at every corner) and are open. The two below concern the benches alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - E8
+     - The benches had not run where the ranges cross at the cold end with high supply. At ff_cold_highv (ff, bcs, 2.6 V, -40 C, VDDL 1.32 V) the wake run stopped with 'timestep too small' and compress voided its -8 dBm point. The stalled device is x66 of the extracted core, a unit of the mirror's reference pair, not a T unit. It sat deep in saturation while the fast charge drove vbias and vcas was still rising, which tt passes through too, and the step that failed was the one cut to land on a CLK corner. The -8 dBm point drifted because vcas still rises by about 45 mV with a 0.8 ns time constant once the LO is on.
+     - margin (bench)
+     - The three crossings at -40 C and 2.6 V (slow NMOS with fast PMOS and the reverse at VDDL 1.08 V, and fast at 1.32 V) are in studies/crossings.toml, and ``make crossings`` runs every bench there. The wake bench's CLK is a function of time with the same edges, so it sets no breakpoints. A steady point that still drifts after 1.25 ns is run once more with 2.5 ns of settling, under the same 0.026 dB limit. No circuit changed.
+     - the crossing runs in *Recorded runs* (Crossings, cold end with high supply), every bench completing at each crossing
+   * - E9
+     - ngspice lowercases the Icarus image's path in the d_cosim line, so from a folder with a capital letter the timer did not load. ngspice only warned, the steady benches printed figures without the timer, the wake bench failed with 'READY never rose', and some runs hung at the first transient step.
+     - serious (robustness)
+     - The model line names the image without a folder, and every bench driver copies build/rtl/wake_timer.vvp into its run folder. The shared run function fails at once, before ngspice starts, if the image is missing, and stops ngspice at the first of either warning with a message that names the timer. pdn became a command bench for this, and loop and cascode include no timer.
+     - tests/test_capital_path.py (conv from a copy under a folder with capitals, and the same without the image), the test of the warning watch in tests/test_benches.py, and the wake bench in CI, where READY must rise in both bursts

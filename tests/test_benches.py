@@ -506,3 +506,41 @@ def test_a_pdn_figure_printed_twice_fails():
 
 def test_pdn_prints_nothing_when_the_deck_voided_its_figures():
     assert pdn.figures("pdn: VCC current still drifts with the LO on, no figures\n") == {}
+
+
+# The model's compressed drive
+
+model = load("model")
+
+
+def drives_with_gain(monkeypatch, gain_at):
+    """Stand the transistor runs in by a known gain against IF level, and log the levels run."""
+    levels = []
+
+    def transistor_drive(deck, level, tag):
+        levels.append((level, tag))
+        return {"cg_db": gain_at(level)}, {}
+
+    monkeypatch.setattr(model, "transistor_drive", transistor_drive)
+    return levels
+
+
+def test_the_predicted_drive_is_kept_where_it_compresses_little(monkeypatch):
+    levels = drives_with_gain(monkeypatch, lambda level: 8.0 - 0.2)
+    level, drive = model.compressed_drive(None, 8.0, -7.8)
+    assert level == -7.8 and levels == [(-7.8, "compressed")]
+
+
+def test_an_overshot_drive_is_replaced_by_a_bisection(monkeypatch):
+    # A sharp knee: no compression below -9 dBm, 0.5 dB a dB above it
+    levels = drives_with_gain(monkeypatch, lambda level: 10.0 - max(0.0, level + 9.0) * 0.5)
+    level, drive = model.compressed_drive(None, 10.0, -3.6)
+    assert levels == [(-3.6, "compressed"), (-11.8, "compressed_1"), (-7.7, "compressed_2")]
+    assert level == pytest.approx(-7.7)
+    assert 10.0 - drive[0]["cg_db"] == pytest.approx(0.65)
+
+
+def test_no_drive_in_the_band_fails(monkeypatch):
+    drives_with_gain(monkeypatch, lambda level: 10.0 if level < -9.0 else 0.0)
+    with pytest.raises(model.BenchError, match="after 3 steps"):
+        model.compressed_drive(None, 10.0, -3.6)

@@ -105,7 +105,7 @@ The project needs these tools, all present on the team's machines:
 
 ## Open items
 
-Everything not met is listed in `signoff/pending`, which CI prints with the sign-off. Two items remain. The remixing stretch row is missed, and three recorded attempts on the interstage line showed it out of reach at these sizes. The worst LO-leakage sample at ff_hot meets its limit but not the -27 dBm that we aim at, and the next step towards it, 32 units a device for T1/T2, needs both arrays redrawn. The four planted faults are caught: the second LO splitter capacitor landing on the wrong base (cg_typ), the column lines of both arrays drawn one row short (LVS of the core), the output match capacitor drawn with a tenth of its side, so a hundredth of its capacitance (the model's 1-dB compression point), and the timer's second synchroniser flop loaded with a constant (the timer bench).
+Everything not met is listed in `signoff/pending`, which CI prints with the sign-off. Three items remain. The remixing stretch row is missed, and three recorded attempts on the interstage line showed it out of reach at these sizes. The worst LO-leakage sample at ff_hot meets its limit but not the -27 dBm that we aim at, and the next step towards it, 32 units a device for T1/T2, needs both arrays redrawn. The project's port rows hold at tt, but at the crossings with high supply at -40 C the LO match reads -9.8 dB and the RF match -7.0 dB ([Recorded runs](doc/runs.md), Crossings). The thermal presets of the steady-state benches also read about two thirds of the units' settled rise, which the drift check bounds but does not remove (the same section). The four planted faults are caught: the second LO splitter capacitor landing on the wrong base (cg_typ), the column lines of both arrays drawn one row short (LVS of the core), the output match capacitor drawn with a tenth of its side, so a hundredth of its capacitance (the model's 1-dB compression point), and the timer's second synchroniser flop loaded with a constant (the timer bench).
 
 ## Folders
 
@@ -120,5 +120,5 @@ Everything not met is listed in `signoff/pending`, which CI prints with the sign
 | signoff | both configurations, the locked limits and the pending list |
 | studies | the crossings and the mismatch split, run outside CI |
 | tools | tone extraction, the model fit, the datasheet plots, the unit tables and the flow report |
-| tests | the Python tests, their cases and the planted faults |
+| tests | the Python tests and the planted faults |
 | doc | the [datasheet](doc/datasheet.md), the [design review findings](doc/design_review.rst), the [design failures](doc/failures.md), the [recorded runs](doc/runs.md), the plots and the [npn13G2 unit tables](doc/tables/README.md) |

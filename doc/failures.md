@@ -101,3 +101,9 @@ With the model, ports, timer and flow benches in it, a clean-clone `.ci/run` too
 ## The timer did not load from a folder with capital letters
 
 ngspice lowercases the path in a d_cosim model line, so a clone under a folder with a capital letter could not open build/rtl/wake_timer.vvp. ngspice only warned ('Unable to open input file', then 'mismatched XSPICE/co-simulator input counts: 2/0') and went on without the timer. The steady-state benches printed their figures without it, the wake bench failed with a misleading 'READY never rose', and some runs hung at the first transient step until the bench's time-out. The timer's model line now names the image without a folder, every bench driver copies the image into its run folder before ngspice starts, and the shared run function stops ngspice at the first of either warning with a message that names the timer. pdn, a plain deck until then, became a command bench so that it runs the same way, and loop and cascode include no timer.
+
+## The cold crossing with high supply stopped wake and voided compress
+
+At ff_cold_highv (ff, bcs, 2.6 V, -40 C, VDDL 1.32 V) the wake run stopped with 'timestep too small' 2.56 ns after EN, in x66 of the extracted core, a unit of the mirror's reference pair. The fast charge was still running and vcas had reached only 0.93 V, so the helper drove vbias to 1.0 V with about 9 mA and the reference pair sat deep in saturation, with mid at 57 mV. tt passes through the same state about 1 ns later in its wake-up. The failing step was the one cut to land on the CLK corner at 12.5 ns, and every shorter step failed as well. Moving that corner by 0.5 ps, or turning off the pair's self-heating, cleared the stall, while 50 Newton iterations a step (itl4) did not, so the stall is numerical. The wake bench's CLK is now a function of time with the same trapezoid, so it sets no breakpoints. With the LO on the step is near 0.2 ps anyway, and with the LO off the bench's guard corners keep the steps short at each edge.
+
+compress voided its -8 dBm point at the same crossing because vcas was still settling. With the LO on, the T3/T4 bases deliver about 60 uA into the tie, against about 2 uA at the LO-off operating point, and the 20 pH route carries it into vcas, which rises by about 45 mV with a time constant near 0.8 ns. The T1/T2 collectors follow, and under compression the gain follows their headroom, from 9.48 dB in the first window to 9.86 dB after 2.5 ns. Neither the kit's avalanche term (avc1 = 0) nor T3/T4 self-heating changes that current. A point that still drifts after 1.25 ns of settling is now run once more with 2.5 ns, under the same drift limit.

@@ -141,6 +141,26 @@ Each block's shortest bench (conv, loop and cascode) was run once at the crossin
 
 Every block works and every row that these benches feed is met at the crossings. The lowest gain comes with slow transistors and fast passives, 2.4 dB above the 3 dB that the specification asks at typical. The loop margin is a schematic figure (the loop bench opens the loop inside the core's blocks).
 
+### Cold end with high supply
+
+Every bench was then run once at the three crossings at -40 C and 2.6 V, where the level shifter's NMOS gates see VDDL against PMOS driven from VCC: slow NMOS with fast PMOS and the reverse at VDDL 1.08 V (HBT and passives typical), and fast at VDDL 1.32 V. They are the `signoff sim` runs of commit d8a77f3 that `make crossings` makes, on the extracted core. Before that commit the wake run stopped at ff_cold_highv and compress voided its -8 dBm point there (*Design failures*).
+
+| Crossing | MOS, HBT / rppd, cmim | VDDL | cg (dB) | LO at RF (dBm) | DC power (mW) | OP1dB (dBm) | Largest VCE, compress (V) | 3-dB band (GHz) | IF, LO, RF match (dB) | Remixing (dB) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| cold_highv_slow_n | sf, typ / typ | 1.08 V | 9.47 | -47.4 | 44.4 | +0.78 | 1.397 | 122.7 to 157.0 | -10.4, -9.8, -11.7 | 0.92 |
+| cold_highv_fast_n | fs, typ / typ | 1.08 V | 9.45 | -47.4 | 44.2 | +0.66 | 1.376 | 122.8 to 157.0 | -10.4, -9.9, -11.6 | 0.93 |
+| ff_cold_highv | ff, bcs / bcs | 1.32 V | 10.48 | -42.1 | 57.4 | +1.89 | 1.581 | 126.6 to 161.3 | -11.5, -10.4, -7.0 | -0.36 |
+
+| Crossing | Wake-up (ns) | READY margin (ns) | Latest READY (ns) | Largest VCE, wake (V) | Largest vcas (V) | Power-down current at 85 C (uA) | Loop margin (deg) | Cascode margin (ohm) | Model gain error (dB) |
+|---|---|---|---|---|---|---|---|---|---|
+| cold_highv_slow_n | 5.00 | 5.18 | 15.06 | 1.210 | 1.706 | 0.015 | 60.2 | 15.7 | MODEL_SLOW |
+| cold_highv_fast_n | 5.00 | 5.18 | 15.06 | 1.193 | 1.690 | 0.015 | 60.5 | 15.7 | 0.30 |
+| ff_cold_highv | 4.25 | 5.90 | 15.03 | 1.363 | 1.732 | 0.011 | 59.0 | 16.0 | MODEL_FAST |
+
+Every bench completes there, and every row of the specification that these benches feed is met, the largest T1/T2 and reference VCE under compression at ff_cold_highv by only 19 mV. It comes from the -8 dBm point, which needed the 2.5 ns settle. The gain has fallen 0.6 dB at -8 dBm and 3.4 dB at -5 dBm there, so the 1-dB point is interpolated across a sharp knee. Two of the project's own port rows, which hold at tt, are missed at the crossings: the LO match reads -9.8 and -9.9 dB at the two crossings at VDDL 1.08 V, and the RF match -7.0 dB at ff_cold_highv, against -10 dB. Both are listed in signoff/pending until the ports are matched at every corner (*Design review findings*, E7). The power-down bench runs at 85 C whatever the crossing's temperature, as its row asks. MODEL_NOTE
+
+The fast crossing was also taken further by hand on the bench code before that commit, in scratch folders. Run on to 4.25 ns, the -8 dBm point of compress rose by another 3 mV of VCE over its last 1.25 ns and read 1.582 V in its last window. The T1/T2 and T3/T4 units were then still warming, towards rises 1.65 and 1.54 times their thermal presets when refitted from 2.25 to 4.25 ns. A run with the presets raised by those ratios read the gain 0.01 dB lower and the VCE within 1 mV of the bench's. The presets are low by about the same ratio at tt (1.54 for both arrays at -8 dBm), where the same point rose by 0.026 dB of gain and 6.5 mV of VCE from its 0.75 ns window to one at 3.75 ns. The drift check bounds what that costs a figure, but the preset fit itself reads low, and it is not changed here because every figure would move with it.
+
 ## Wake-up
 
 The first cut's wake bench at tt read a wake-up time of 3.75 ns (first burst) and 2.75 ns (second burst, after a 2 ns gap), with READY 25.2 ns after EN in both and a margin of 21.4 ns. vcas peaked at 1.87 V. The frozen sizes were run at ss_cold, where the wake-up row applies.
