@@ -1,10 +1,11 @@
 cascode: common-mode impedance at the T3/T4 emitters, LO-on bias
 
+.include ../circuits/top_inputs.sp
 xcore base_p base_n coll_p coll_n emit_p emit_n out_p out_n tie vcas vbias en vcc vddl 0 core
 
 * Route from the tied bases to C4, at its estimate and then doubled
 .param ltie=20p
-.include ../circuits/port_blocks.sp
+.include ../circuits/top_outputs.sp
 
 * Interstage lines, opened at the emitters
 * The 1 mH closes each cut for DC only. With the collector capacitance it

@@ -17,9 +17,10 @@ xcas vcas en_h en_hb vcc 0 cascode_bias
 
 * The macro's wiring around its mixer, which has its bases shifted and its collectors sensed
 .param ltie=20p
-.include ../circuits/port_blocks.sp
-xlines coll_p coll_n emit_p emit_n 0 interstage
+.include ../circuits/top_inputs.sp
 xmix mix_p mix_n sense_p sense_n emit_p emit_n out_p out_n tie vcas 0 mixer_core
+.include ../circuits/top_outputs.sp
+xlines coll_p coll_n emit_p emit_n 0 interstage
 
 * Base shift and collector sense
 * The shift sources stay at 0 V for the idle point. For the LO-on point they

@@ -4,8 +4,9 @@
 .include interstage.sp
 
 .subckt upconverter ifp ifn lo rf en clk ready vcc vddl gnd ltie=20p
+.include top_inputs.sp
 xcore base_p base_n coll_p coll_n emit_p emit_n out_p out_n tie vcas vbias en vcc vddl gnd core
-.include port_blocks.sp
+.include top_outputs.sp
 xlines coll_p coll_n emit_p emit_n gnd interstage
 xtimer clk en ready vddl gnd wake_timer
 .ends upconverter
