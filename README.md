@@ -34,7 +34,7 @@ The [datasheet](doc/datasheet.md) gives the operating conditions, the port match
 
 ## Results
 
-Every figure below comes from one CI run, `.ci/run` of commit 4943a9d in a clean clone on this machine, which ran `signoff run` on both configurations. The core in every bench is the netlist extracted from its drawn layout (capacitance only), and the port blocks are schematic with their lumped passives at a Q of 15. The bias loop's margin stays on the schematic, and the model's rows are figures of the fitted Verilog-A model, as the table says. signoff's own table marks every row of `signoff/upconverter.toml` "on the schematic", because that configuration is of kind models, but the cells.spice of each run holds the extracted core. Runs made outside CI are in [Recorded runs](doc/runs.md).
+Every figure below comes from one CI run, `.ci/run` of commit 1c299ff in a clean clone on this machine, which ran `signoff run` on both configurations. The core in every bench is the netlist extracted from its drawn layout (capacitance only), and the port blocks are schematic with their lumped passives at a Q of 15. The bias loop's margin stays on the schematic, and the model's rows are figures of the fitted Verilog-A model, as the table says. signoff's own table marks every row of `signoff/upconverter.toml` "on the schematic", because that configuration is of kind models, but the cells.spice of each run holds the extracted core. Runs made outside CI are in [Recorded runs](doc/runs.md).
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
@@ -53,7 +53,7 @@ Every figure below comes from one CI run, `.ci/run` of commit 4943a9d in a clean
 | Largest T1/T2 and reference VCE, IF drive sweep | at most 1.6 V | 1.28 V | 1.10 V | 1.49 V | extracted | met |
 | Bias loop phase margin | at least 45 deg | 70.2 deg | 66.8 deg | 73.5 deg | schematic (the loop opens inside the core) | met |
 | Model gain less the transistors', largest of three drives | at most 1 dB | 0.082 dB | 0.091 dB | 0.124 dB | model against extracted | met |
-| OIP3, 100 MHz tone spacing (stretch) | at least 4 dBm | 10.2 dBm | 7.7 dBm | 12.6 dBm | model | met, stretch |
+| OIP3, 100 MHz tone spacing (stretch) | at least 4 dBm | 10.2 dBm | 7.7 dBm | 12.8 dBm | model | met, stretch |
 | Model output 1-dB compression point (project row) | at least -6 dBm at tt | 0.35 dBm | | | model | met |
 | Remixing gain over the IF-trapped copy (stretch) | at least 4 dB | 1.34 dB | | | extracted | missed, stretch |
 | IF, LO and RF port reflection (project rows) | at most -10 dB | -10.4, -11.6, -13.3 dB | | | extracted | met |
@@ -88,7 +88,7 @@ make test
 
 The benches are conv (conversion at the standard drive), compress, sweep, trap, ports, wake, pdn, model, loop, cascode, timer and flow. [Recorded runs](doc/runs.md) describes each, with its CPU time. Every bench that drives the macro at its ports takes its sources and loads from `benches/stimulus.sp`, and every bench driver runs ngspice through `benches/bench.py`, which stops a run at once if the timer's Icarus image does not load.
 
-CI_TIME_PLACEHOLDER
+The `.ci/run` of commit 1c299ff, in a clean clone with an empty HOME, took 29.9 minutes of wall time on eight cores and 165.8 CPU minutes (162.4 user and 3.4 system, from `time .ci/run`), within the 200 CPU minutes that we hold it to, so that a two-core machine finishes within two hours. signoff starts the runs in the order of the locked rows, which list the longest benches first, and runs the planted faults last. The CPU time of each bench and of earlier CI runs is in [Recorded runs](doc/runs.md).
 
 The project needs these tools, all present on the team's machines:
 

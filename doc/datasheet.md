@@ -48,7 +48,7 @@ The corners used throughout are tt (typical process, 2.5 V, 27 C), ss_cold (slow
 
 ## Performance
 
-Every figure comes from `.ci/run` of commit 4943a9d in a clean clone on this machine, which ran `signoff run` on both configurations. "Extracted" means the core was simulated from the netlist extracted from its drawn layout (capacitance only), with the port blocks on their schematics. The loop margin stays on the schematic because the loop is opened inside the core, and the model's figures come from the Verilog-A model fitted at each corner. The small-signal drive is -20 dBm of IF and 4 dBm of LO at 140 GHz, with the RF port loaded by 50 ohm.
+Every figure comes from `.ci/run` of commit 1c299ff in a clean clone on this machine, which ran `signoff run` on both configurations. "Extracted" means the core was simulated from the netlist extracted from its drawn layout (capacitance only), with the port blocks on their schematics. The loop margin stays on the schematic because the loop is opened inside the core, and the model's figures come from the Verilog-A model fitted at each corner. The small-signal drive is -20 dBm of IF and 4 dBm of LO at 140 GHz, with the RF port loaded by 50 ohm.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
@@ -106,7 +106,7 @@ The timer's own bench runs 300 EN bursts of random length in Icarus against a mo
 |---|---|---|---|---|
 | Model gain less the transistors', largest of the three drives | at most 1 dB | 0.082 dB | 0.091 dB | 0.124 dB |
 | Model output 1-dB compression point (transistors' in the table above) | at least -6 dBm at tt, our own | 0.35 dBm | -2.12 dBm | 2.78 dBm |
-| Model OIP3, two IF tones at 2.0 and 2.1 GHz (stretch) | at least 4 dBm | 10.2 dBm | 7.7 dBm | 12.6 dBm |
+| Model OIP3, two IF tones at 2.0 and 2.1 GHz (stretch) | at least 4 dBm | 10.2 dBm | 7.7 dBm | 12.8 dBm |
 
 At the two fitted drives the model meets the transistors by construction, so the largest of the three errors comes from the drive kept out of the fit, which is the real test of its shape. A tanh compresses more gently than the transistors, so the model's 1-dB point reads higher than the compress bench's, and its OIP3 should be taken as optimistic by about as much.
 

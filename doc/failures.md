@@ -107,3 +107,11 @@ ngspice lowercases the path in a d_cosim model line, so a clone under a folder w
 At ff_cold_highv (ff, bcs, 2.6 V, -40 C, VDDL 1.32 V) the wake run stopped with 'timestep too small' 2.56 ns after EN, in x66 of the extracted core, a unit of the mirror's reference pair. The fast charge was still running and vcas had reached only 0.93 V, so the helper drove vbias to 1.0 V with about 9 mA and the reference pair sat deep in saturation, with mid at 57 mV. tt passes through the same state about 1 ns later in its wake-up. The failing step was the one cut to land on the CLK corner at 12.5 ns, and every shorter step failed as well. Moving that corner by 0.5 ps, or turning off the pair's self-heating, cleared the stall, while 50 Newton iterations a step (itl4) did not, so the stall is numerical. The wake bench's CLK is now a function of time with the same trapezoid, so it sets no breakpoints. With the LO on the step is near 0.2 ps anyway, and with the LO off the bench's guard corners keep the steps short at each edge.
 
 compress voided its -8 dBm point at the same crossing because vcas was still settling. With the LO on, the T3/T4 bases deliver about 60 uA into the tie, against about 2 uA at the LO-off operating point, and the 20 pH route carries it into vcas, which rises by about 45 mV with a time constant near 0.8 ns. The T1/T2 collectors follow, and under compression the gain follows their headroom, from 9.48 dB in the first window to 9.86 dB after 2.5 ns. Neither the kit's avalanche term (avc1 = 0) nor T3/T4 self-heating changes that current. A point that still drifts after 1.25 ns of settling is now run once more with 2.5 ns, under the same drift limit.
+
+## Moving the core's instance line drew new mismatch samples
+
+When the port blocks first moved into one include, the top placed the core before the IF port and the LO splitter. The nominal runs gave the same figures, but every mismatch sample changed (one tt sample's LO leak went from -33.6 to -55.9 dBm), because the kit draws each device's mismatch in the order of the flattened netlist and the same seed then lands on other devices. The port blocks are now two includes, one before the core's line and one after it, so the instances keep the order that the sign-off samples were drawn in.
+
+## The model's compressed drive overshot the knee at ff_cold_highv
+
+The model bench predicts its compressed drive from the small-signal VCC current. At ff_cold_highv the current is high but the knee is sharp, so the predicted -3.6 dBm lay 6.1 dB into compression, the fit at that point missed the drive kept out of it by 1.38 dB, and the point needed 5 ns of settling. A predicted drive compressed by more than 1.5 dB is now replaced by a bisection in dB towards -20 dBm, which found -7.7 dBm there, and the model then met the held-out drive within 0.20 dB. At the three sign-off corners the predicted drive compresses by 0.7 to 0.8 dB and is kept.

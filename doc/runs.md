@@ -4,9 +4,22 @@ These are the runs made outside CI, and the runs that set the sizes before they 
 
 ## Benches
 
-The limits are the specification's, copied unchanged into `signoff/upconverter.limits.toml` and `signoff/core.limits.toml`, and `signoff/upconverter.toml` adds the benches, the cells and the project's own rows. Every bench that runs the core reaches it through its cell, so it simulates the netlist extracted from the drawn core. The benches that drive the macro at its ports (conv, compress, sweep, trap, ports, wake, pdn and the transistor runs of model) take their supplies, sources and loads from `benches/stimulus.sp`, and each gives only the time shapes of EN, CLK and the LO gate. Their drivers share `benches/bench.py`, which writes each deck on the header and cells that signoff made for the run, copies the timer's Icarus image into the run folder, and runs ngspice with its error checks. loop and cascode are plain decks without the timer. The CPU times are for one corner at tt, as each command bench prints them ("# cpu") in the CI run that the README quotes, and for loop and cascode the user plus system time of a `signoff sim` run at tt.
+The limits are the specification's, copied unchanged into `signoff/upconverter.limits.toml` and `signoff/core.limits.toml`, and `signoff/upconverter.toml` adds the benches, the cells and the project's own rows. Every bench that runs the core reaches it through its cell, so it simulates the netlist extracted from the drawn core. The benches that drive the macro at its ports (conv, compress, sweep, trap, ports, wake, pdn and the transistor runs of model) take their supplies, sources and loads from `benches/stimulus.sp`, and each gives only the time shapes of EN, CLK and the LO gate. Their drivers share `benches/bench.py`, which writes each deck on the header and cells that signoff made for the run, copies the timer's Icarus image into the run folder, and runs ngspice with its error checks. loop and cascode are plain decks without the timer. The CPU times are for one corner at tt, as each command bench prints them ("# cpu") in the CI run of commit 1c299ff, and for loop and cascode the user plus system time of a `signoff sim` run at tt of the same sources. The flow's time is from earlier runs, since it prints none.
 
-BENCH_TABLE_PLACEHOLDER
+| Bench | What it runs | Figures | CPU time |
+|---|---|---|---|
+| conv | IF -20 dBm, LO 4 dBm at 140 GHz, EN high, CLK running, thermal presets | cg_db, rf_dbm, lo_dbm, image_dbm, pdc_mw, drift_db, tie_swing_v, vbc_fwd_max_v | 50 s |
+| compress | conv's drive with the IF at -20 dBm, then from -11 dBm up in 3 dB steps until the gain falls 1 dB | op1db_dbm, vce_ce_max_v | 5.8 min |
+| sweep | ten LO frequencies from 116 to 170 GHz, tt only | bw_ghz, band_low_ghz, band_high_ghz | 10.9 min |
+| trap | conv on the macro and on a copy with a 2 GHz trap at each interstage node, tt only | remix_gain_db | 2.2 min |
+| wake | a settled run for the final gain, then operation, 9.7 ns of power-down and two bursts 2 ns apart with the timer acting, gain in 0.5 ns windows stepped by 0.25 ns | t_wake_ns, ready_margin_ns, ready_latest_ns, vce_ce_max_v, vcas_max_v | 9.8 min |
+| model | the transistors at three IF drives, the model fitted and run at the same drives, its IF sweep and a two-tone run | cg_error_db, cg_db, op1db_dbm, oip3_dbm | 3.8 min |
+| ports | conv's drive for the IF and LO reflections, then the IF off and a 138 GHz probe at the RF port | if_s11_db, lo_s11_db, rf_s22_db | 2.2 min |
+| pdn | EN falls from operation, 2 ms of power-down with the RF off, then 2.5 ns with the LO and IF on, at 85 C | idd_ua | 3.4 min |
+| loop | beta-helper loop opened at the helper base, Middlebrook double injection, idle and LO-on bias | pm_deg | 9 s |
+| cascode | common-mode impedance on both sides of the T3/T4 emitters, 20 pH and 40 pH routes, LO-on bias | emit_re_min_ohm, margin_ohm | 11 s |
+| timer | the timer's self-checking bench and its reset test in Icarus, once | failures, reset_unknowns | a few seconds |
+| flow | the timer through the OpenROAD flow scripts once, with slow and fast Liberty, a 5 % derate, our own power grid and the fill placed before routing | setup and hold slack at both corners, route_violations | about 1.5 min |
 
 ## Step size and tolerance
 
@@ -153,11 +166,11 @@ Every bench was then run once at the three crossings at -40 C and 2.6 V, where t
 
 | Crossing | Wake-up (ns) | READY margin (ns) | Latest READY (ns) | Largest VCE, wake (V) | Largest vcas (V) | Power-down current at 85 C (uA) | Loop margin (deg) | Cascode margin (ohm) | Model gain error (dB) |
 |---|---|---|---|---|---|---|---|---|---|
-| cold_highv_slow_n | 5.00 | 5.18 | 15.06 | 1.210 | 1.706 | 0.015 | 60.2 | 15.7 | MODEL_SLOW |
+| cold_highv_slow_n | 5.00 | 5.18 | 15.06 | 1.210 | 1.706 | 0.015 | 60.2 | 15.7 | 0.29 |
 | cold_highv_fast_n | 5.00 | 5.18 | 15.06 | 1.193 | 1.690 | 0.015 | 60.5 | 15.7 | 0.30 |
-| ff_cold_highv | 4.25 | 5.90 | 15.03 | 1.363 | 1.732 | 0.011 | 59.0 | 16.0 | MODEL_FAST |
+| ff_cold_highv | 4.25 | 5.90 | 15.03 | 1.363 | 1.732 | 0.011 | 59.0 | 16.0 | 0.20 |
 
-Every bench completes there, and every row of the specification that these benches feed is met, the largest T1/T2 and reference VCE under compression at ff_cold_highv by only 19 mV. It comes from the -8 dBm point, which needed the 2.5 ns settle. The gain has fallen 0.6 dB at -8 dBm and 3.4 dB at -5 dBm there, so the 1-dB point is interpolated across a sharp knee. Two of the project's own port rows, which hold at tt, are missed at the crossings: the LO match reads -9.8 and -9.9 dB at the two crossings at VDDL 1.08 V, and the RF match -7.0 dB at ff_cold_highv, against -10 dB. Both are listed in signoff/pending until the ports are matched at every corner (*Design review findings*, E7). The power-down bench runs at 85 C whatever the crossing's temperature, as its row asks. MODEL_NOTE
+Every bench completes there, and every row of the specification that these benches feed is met, the largest T1/T2 and reference VCE under compression at ff_cold_highv by only 19 mV. It comes from the -8 dBm point, which needed the 2.5 ns settle. The gain has fallen 0.6 dB at -8 dBm and 3.4 dB at -5 dBm there, so the 1-dB point is interpolated across a sharp knee. Two of the project's own port rows, which hold at tt, are missed at the crossings: the LO match reads -9.8 and -9.9 dB at the two crossings at VDDL 1.08 V, and the RF match -7.0 dB at ff_cold_highv, against -10 dB. Both are listed in signoff/pending until the ports are matched at every corner (*Design review findings*, E7). The power-down bench runs at 85 C whatever the crossing's temperature, as its row asks. The model bench first timed out at cold_highv_slow_n and ff_cold_highv, where its compressed drive needed the longer settles, and was run again alone with a longer time-out. At ff_cold_highv it then missed its row, 1.38 dB against 1 dB, because the drive predicted from the VCC current lay 6.1 dB into compression (*Design failures*). With the search for a drive between 0.4 and 1.5 dB of compression that the model bench now makes, it read 0.20 dB there, from the bench code of commit 130ff6c. The core's instance line then moved back between the port blocks (*Design failures*). At tt, conv and trap printed the same figures before and after that move, and loop and cascode moved in the eleventh digit, so these crossing runs were not repeated.
 
 The fast crossing was also taken further by hand on the bench code before that commit, in scratch folders. Run on to 4.25 ns, the -8 dBm point of compress rose by another 3 mV of VCE over its last 1.25 ns and read 1.582 V in its last window. The T1/T2 and T3/T4 units were then still warming, towards rises 1.65 and 1.54 times their thermal presets when refitted from 2.25 to 4.25 ns. A run with the presets raised by those ratios read the gain 0.01 dB lower and the VCE within 1 mV of the bench's. The presets are low by about the same ratio at tt (1.54 for both arrays at -8 dBm), where the same point rose by 0.026 dB of gain and 6.5 mV of VCE from its 0.75 ns window to one at 3.75 ns. The drift check bounds what that costs a figure, but the preset fit itself reads low, and it is not changed here because every figure would move with it.
 
@@ -268,3 +281,20 @@ The CI run of commit 4943a9d, with the windows 0.5 ns apart, took 28.9 minutes o
 A clean-clone run of commit 9919113, which changed only the documents and plots, gave every figure of that run again in 29.4 minutes and 167.8 CPU minutes (164.5 user and 3.4 system).
 
 A clean-clone run of commit 33c3008, after the review's mends to the plot script, the reset test and the documents, gave every figure again in 27.9 minutes and 152.2 CPU minutes (149.1 user and 3.1 system).
+
+The bench code was then reshaped (one shared module, the shared stimulus, the top's port blocks in includes that the trap, cascode and loop benches use as well, pdn as a command bench), and the wake bench's clock and the settling of drifting steady points changed for the crossings at the cold end with high supply. The clean-clone CI run of commit 1c299ff took 29.9 minutes on eight cores and 165.8 CPU minutes (162.4 user and 3.4 system). Its command benches printed 152 CPU minutes between them: the 63 conv runs 66, the three wake runs 30, the three compress runs 17, the three model runs 15, the sweep 11, the three pdn runs 10, trap 2.2 and ports 2.2. pdn now counts its own CPU time, which as a plain deck it did not print. The Python tests took about a minute more than before, most of it the run of conv from a folder with capitals.
+
+### The reshaped benches against the run before them
+
+A `signoff run` of signoff/upconverter.toml at commit f65ba4c, made in a clean clone on this machine before the bench code was reshaped, was compared figure by figure with the CI run of commit 1c299ff, over every bench, corner and mismatch sample (669 printed figures). 543 are the same to the last printed digit. The rest differ as follows.
+
+| Bench | Figures that moved | By at most | Why |
+|---|---|---|---|
+| conv and compress | 15 of the 21 conv runs at ss_cold and compress there, one sample at ff_hot, none at tt | 0.0004 dB of gain and of the 1-dB point, 0.04 dB of an LO tone below -30 dBm | the shared stimulus adds the LO and CLK gates and the second IF tone, silent here, so ngspice orders its equations differently |
+| trap | remix_gain_db at tt | 0.0004 dB | the same |
+| loop | the margins and crossover frequencies | the eleventh digit | the port blocks now come from the top's includes, with the base shift on the mixer side |
+| pdn | the LO-on current at every corner | 0.65 nA (0.0195 to 0.0188 uA at ss_cold) | the stimulus's gated LO; the LO-on average is resolved only to a few nA (*Power-down current*), and the LO-off figure moved by 0.01 pA |
+| model | OIP3 at ff_hot, and up to 0.001 dB in the others | 0.25 dB (12.57 to 12.82 dBm) | the model deck now takes its sources and loads from the shared stimulus; the third-order products at ff_hot lie 50 dB under the carriers, and they moved by 0.5 dB |
+| wake | READY figures at every corner, the final gain at ss_cold | 1.2 ps, 0.0013 dB | the clock as a function of time, which sets no breakpoints, and the IF's 4.5 deg early start, which the wake deck now shares with the others |
+
+Every row's worst figure is the same to its last digit, or within the moves above. The mismatch samples keep their draws because the instances of the top keep their order (*Design failures*).
