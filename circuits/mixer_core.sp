@@ -75,11 +75,18 @@ xt4_14 out_n tie emit_n gnd npn13G2 Nx=1
 xt4_15 out_n tie emit_n gnd npn13G2 Nx=1
 
 * Tied cascode bases
-* The route from the tie to C4 is an inductor outside the drawn core, between
-* its pins tie and vcas. ctie holds the bases at 140 GHz, so little of the
-* common-mode LO reaches C4's damping resistor.
-xctie tie gnd cap_cmim w=20u l=20u $ 600 fF, 1.9 ohm at 140 GHz beside the bases
-xc4 vcas c4m cap_cmim w=18.2u l=18.2u $ 500 fF, with xr4 the damping branch on vcas, 7 ohm at the 46 GHz resonance of the route with ctie
-xr4 c4m gnd gnd rppd w=10u l=0.5u $ 20 ohm damps the route against ctie and keeps the common-mode emitter resistance positive
+* Seven plates over the T3/T4 array hold the bases at 140 GHz, each right
+* above the bases of its columns. xrtie keeps their LO ripple off vcas and the
+* mirror's cascode, and damps the route to C4 with the plates.
+xctie0 gnd tie cap_cmim w=2.0u l=27.2u $ 7 x 84 fF, 1.9 ohm together at 140 GHz
+xctie1 gnd tie cap_cmim w=2.0u l=27.2u
+xctie2 gnd tie cap_cmim w=2.0u l=27.2u
+xctie3 gnd tie cap_cmim w=2.0u l=27.2u
+xctie4 gnd tie cap_cmim w=2.0u l=27.2u
+xctie5 gnd tie cap_cmim w=2.0u l=27.2u
+xctie6 gnd tie cap_cmim w=2.0u l=27.2u
+xrtie tie vcas gnd rppd w=4u l=0.5u $ about 50 ohm, 1.5 mV at the T3/T4 base current
+xc4 vcas c4m cap_cmim w=18.2u l=18.2u $ 500 fF, with xr4 the damping branch on vcas
+xr4 c4m gnd gnd rppd w=10u l=0.5u $ 20 ohm
 
 .ends mixer_core

@@ -1,99 +1,67 @@
 #!/usr/bin/env python3
-"""Layout of the upconverter core (build/gds/core.gds, top cell core)."""
+"""Layout of the upconverter core (build/gds/core.gds, top cell core) and its route inductances (circuits/routes.sp)."""
 
+import argparse
 import os
 import subprocess
+import sys
 from pathlib import Path
 
 import gdstk
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from netlist import read_core  # noqa: E402
+from routes import height_over, inductance_per_um, lumped, routes_text  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent
 PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
-OUT = ROOT / "build" / "gds" / "core.gds"
 PCELLS = ROOT / "build" / "pcells"
 
-# Device sizes, as in the schematic
-UNITS = 16
-SIZES = {
-    "xmix.xctie": ("cmim", {"w": "20u", "l": "20u"}),
-    "xmix.xc4": ("cmim", {"w": "18.2u", "l": "18.2u"}),
-    "xmix.xr4": ("rppd", {"w": "10u", "l": "0.5u"}),
-    "xcdvcc": ("cmim", {"w": "40u", "l": "40u"}),
-    "xcdvddl": ("cmim", {"w": "15u", "l": "15u"}),
-    "xbias.xmirror.xmpref": ("pmosHV", {"w": "8u", "l": "0.45u", "ng": "4"}),
-    "xbias.xmirror.xrref": ("rppd", {"w": "1u", "l": "22u"}),
-    "xbias.xmirror.xrbleed": ("rppd", {"w": "0.5u", "l": "24u"}),
-    "xbias.xmirror.xcvb": ("cmim", {"w": "26u", "l": "26u"}),
-    "xbias.xmirror.xcref": ("cmim", {"w": "5.7u", "l": "5.7u"}),
-    "xbias.xmirror.xmnvb": ("nmosHV", {"w": "2u", "l": "0.45u", "ng": "1"}),
-    "xbias.xmirror.xmnref": ("nmosHV", {"w": "0.5u", "l": "0.45u", "ng": "1"}),
-    "xbias.xmnen": ("nmos", {"w": "0.5u", "l": "0.13u", "ng": "1"}),
-    "xbias.xmpen": ("pmos", {"w": "1u", "l": "0.13u", "ng": "1"}),
-    "xbias.xmnls1": ("nmosHV", {"w": "4u", "l": "0.45u", "ng": "2"}),
-    "xbias.xmnls2": ("nmosHV", {"w": "4u", "l": "0.45u", "ng": "2"}),
-    "xbias.xmpls1": ("pmosHV", {"w": "0.5u", "l": "0.9u", "ng": "1"}),
-    "xbias.xmpls2": ("pmosHV", {"w": "0.5u", "l": "0.9u", "ng": "1"}),
-    "xbias.xmnb1": ("nmosHV", {"w": "1u", "l": "0.45u", "ng": "1"}),
-    "xbias.xmpb1": ("pmosHV", {"w": "2u", "l": "0.45u", "ng": "1"}),
-    "xbias.xmnb2": ("nmosHV", {"w": "1u", "l": "0.45u", "ng": "1"}),
-    "xbias.xmpb2": ("pmosHV", {"w": "2u", "l": "0.45u", "ng": "1"}),
-    "xbias.xrft": ("rppd", {"w": "0.5u", "l": "40u"}),
-    "xbias.xcft": ("cmim", {"w": "5.7u", "l": "5.7u"}),
-    "xbias.xmnft": ("nmosHV", {"w": "1u", "l": "0.45u", "ng": "1"}),
-    "xbias.xmpfc1": ("pmosHV", {"w": "2u", "l": "0.45u", "ng": "1"}),
-    "xbias.xmpfc2": ("pmosHV", {"w": "2u", "l": "0.45u", "ng": "1"}),
-    "xbias.xrfc": ("rppd", {"w": "1u", "l": "8u"}),
-    "xcas.xmpsw": ("pmosHV", {"w": "20u", "l": "0.45u", "ng": "10"}),
-    "xcas.xrtop": ("rppd", {"w": "2u", "l": "11.5u"}),
-    "xcas.xrbot": ("rppd", {"w": "2u", "l": "10u"}),
-    "xcas.xmnbot": ("nmosHV", {"w": "10u", "l": "0.45u", "ng": "4"}),
-    "xcas.xmnpd": ("nmosHV", {"w": "1u", "l": "0.45u", "ng": "1"}),
-}
+parser = argparse.ArgumentParser()
+parser.add_argument("--gds", default=str(ROOT / "build" / "gds" / "core.gds"))
+parser.add_argument("--routes", default=str(ROOT / "circuits" / "routes.sp"))
+parser.add_argument("--circuits", default=str(ROOT / "circuits"))
+arguments = parser.parse_args()
 
-# Terminal nets: MOS drain gate source, resistor and capacitor ends (capacitor top plate first)
-NETS = {
-    "xmix.xctie": ("tie", "gnd"),
-    "xmix.xc4": ("vcas", "c4m"),
-    "xmix.xr4": ("c4m", "gnd"),
-    "xcdvcc": ("vcc", "gnd"),
-    "xcdvddl": ("vddl", "gnd"),
-    "xbias.xmirror.xmpref": ("mtop", "en_hb", "vcc"),
-    "xbias.xmirror.xrref": ("mtop", "ref"),
-    "xbias.xmirror.xrbleed": ("vbias", "gnd"),
-    "xbias.xmirror.xcvb": ("vbias", "gnd"),
-    "xbias.xmirror.xcref": ("ref", "gnd"),
-    "xbias.xmirror.xmnvb": ("vbias", "en_hb", "gnd"),
-    "xbias.xmirror.xmnref": ("ref", "en_hb", "gnd"),
-    "xbias.xmnen": ("enb", "en", "gnd"),
-    "xbias.xmpen": ("enb", "en", "vddl"),
-    "xbias.xmnls1": ("lsb", "en", "gnd"),
-    "xbias.xmnls2": ("ls", "enb", "gnd"),
-    "xbias.xmpls1": ("lsb", "ls", "vcc"),
-    "xbias.xmpls2": ("ls", "lsb", "vcc"),
-    "xbias.xmnb1": ("en_hb", "ls", "gnd"),
-    "xbias.xmpb1": ("en_hb", "ls", "vcc"),
-    "xbias.xmnb2": ("en_h", "en_hb", "gnd"),
-    "xbias.xmpb2": ("en_h", "en_hb", "vcc"),
-    "xbias.xrft": ("en_h", "ft"),
-    "xbias.xcft": ("ft", "gnd"),
-    "xbias.xmnft": ("ft", "en_hb", "gnd"),
-    "xbias.xmpfc1": ("fc1", "en_hb", "vcc"),
-    "xbias.xmpfc2": ("fc1", "ft", "fc2"),
-    "xbias.xrfc": ("fc2", "ref"),
-    "xcas.xmpsw": ("ctop", "en_hb", "vcc"),
-    "xcas.xrtop": ("ctop", "vcas"),
-    "xcas.xrbot": ("vcas", "dio"),
-    "xcas.xmnbot": ("bot", "en_h", "gnd"),
-    "xcas.xmnpd": ("vcas", "en_hb", "gnd"),
-}
+# Devices and their nets, from the circuits
+DEVICES = read_core(Path(arguments.circuits))
+SUPPLIES = ("gnd", "vcc", "vddl")
+SIZE_KEYS = {"cmim": ("w", "l"), "rppd": ("w", "l")}
 
-# Bias units one column beside the arrays: array, row above the middle, side, and collector, base and emitter nets
+
+def sizes(name):
+    device = DEVICES[name]
+    keys = SIZE_KEYS.get(device.kind, ("w", "l", "ng"))
+    return device.kind, {key: device.params[key] for key in keys}
+
+
+def nets(name):
+    """Terminal nets; a MOS with a supply on its drain is drawn with that side as its source."""
+    device = DEVICES[name]
+    if device.kind in ("nmos", "pmos", "nmosHV", "pmosHV"):
+        drain, gate, source = device.nets
+        if drain in SUPPLIES and source not in SUPPLIES:
+            drain, source = source, drain
+        return drain, gate, source
+    return device.nets
+
+
+def units(prefix):
+    return [name for name in DEVICES if name.startswith(prefix)]
+
+
+T1, T2, T3, T4 = units("xmix.xt1_"), units("xmix.xt2_"), units("xmix.xt3_"), units("xmix.xt4_")
+assert len(T1) == len(T2) and len(T3) == len(T4) and len(T1) % 4 == 0 and len(T3) % 4 == 0
+TIE_CAPS = units("xmix.xctie")
+placed = set(T1 + T2 + T3 + T4)
+
+# Bias units one column beside the arrays: array, row above the middle, side
 BIAS_UNITS = {
-    "xbias.xmirror.xqref0": ("low", 0, "left", ("mid", "vbias", "gnd")),
-    "xbias.xmirror.xqref1": ("low", 0, "right", ("mid", "vbias", "gnd")),
-    "xcas.xqdio": ("high", 0, "left", ("dio", "dio", "bot")),
-    "xbias.xmirror.xqcas": ("high", 0, "right", ("ref", "vcas", "mid")),
-    "xbias.xmirror.xqhelp": ("high", 1, "right", ("vcc", "ref", "vbias")),
+    "xbias.xmirror.xqref0": ("low", 0, "left"),
+    "xbias.xmirror.xqref1": ("low", 0, "right"),
+    "xcas.xqdio": ("high", -1, "right"),
+    "xbias.xmirror.xqcas": ("high", 0, "right"),
+    "xbias.xmirror.xqhelp": ("high", 1, "right"),
 }
 
 # Device of each core column. The mirror image swaps T1 and T2 (T3 and T4), and both have one centroid.
@@ -101,18 +69,28 @@ PATTERN = "ABBABAAB"
 
 LAYER = {
     "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0), "tgo": (44, 0),
-    1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0),
-    "v1": (19, 0), "v2": (29, 0), "v3": (49, 0), "v4": (66, 0), "tv1": (125, 0),
+    1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0), 7: (134, 0),
+    "v1": (19, 0), "v2": (29, 0), "v3": (49, 0), "v4": (66, 0), "tv1": (125, 0), "tv2": (133, 0),
 }
 CUT = {1: ("v1", 0.19, 0.22), 2: ("v2", 0.19, 0.22), 3: ("v3", 0.19, 0.22), 4: ("v4", 0.19, 0.22), 5: ("tv1", 0.42, 0.42)}
 PITCH_X, PITCH_Y = 6.7, 7.11
 
-# Supply widths are set for 0.5 mA a unit at 1 mA/um on Metal1, 2 mA/um on Metal2 to Metal5, 15 mA/um on TopMetal1,
-# 0.4 mA a Via1 to Via4 cut and 1.4 mA a TopVia1 cut (11 years at 105 C)
+# Maximum DC current of each metal for 11 years at 105 C (SG13G2 Process Specification Rev. 1.2, section
+# 2.15): a narrow line takes a fixed current up to the width given, a wider one a current per width.
+RULE = {1: (0.36, 0.36, 1.0), 2: (0.3, 0.6, 2.0), 3: (0.3, 0.6, 2.0), 4: (0.3, 0.6, 2.0), 5: (0.3, 0.6, 2.0),
+        6: (0.0, 0.0, 15.0)}
+
+# Average collector current of one T unit at the output 1-dB point of compress at ff_hot: the VCC
+# current there (22 mA at -4.8 dBm of IF) less the bias branches, over the 32 T1/T2 units. The
+# sweep's last point, 3 dB further into compression, draws 0.93 mA a unit.
+UNIT_MA = 0.66
+
+# Supply widths are set for 0.6 mA a unit at the rule's current per width
 GROUND_ROW, GROUND_STRAP = 1.2, 2.6
 
 library = gdstk.Library("core", unit=1e-6, precision=1e-9)
 top = library.new_cell("core")
+shift = [0.0]
 
 
 def um(text):
@@ -125,9 +103,13 @@ def snap(value):
 
 def box(layer, x0, y0, x1, y1):
     x0, x1 = sorted((snap(x0), snap(x1)))
-    y0, y1 = sorted((snap(y0), snap(y1)))
+    y0, y1 = sorted((snap(y0 + shift[0]), snap(y1 + shift[0])))
     number, kind = LAYER[layer]
     top.add(gdstk.rectangle((x0, y0), (x1, y1), layer=number, datatype=kind))
+
+
+def place(cell, x, y):
+    top.add(gdstk.Reference(cell, (snap(x), snap(y + shift[0]))))
 
 
 def hline(level, y, x0, x1, width):
@@ -172,7 +154,64 @@ def stack(x, y, low, high, width=0.4, height=0.4):
 
 
 def label(text, level, x, y):
-    top.add(gdstk.Label(text, (snap(x), snap(y)), layer=LAYER[level][0], texttype=25))
+    top.add(gdstk.Label(text, (snap(x), snap(y + shift[0])), layer=LAYER[level][0], texttype=25))
+
+
+# Route record
+# Every RF route is kept as the paths from its pin to each unit terminal, each carrying its share of
+# the pin current, cut into short pieces so that shared stretches add their shares.
+PIECE = 0.05
+
+
+class Route:
+    def __init__(self):
+        self.pieces = {}
+
+    def path(self, points, share):
+        """points: (x, y, level, width) at each corner; each stretch takes the level and width of its start."""
+        for (x0, y0, level, width), (x1, y1, _, _) in zip(points, points[1:]):
+            vertical = x0 == x1
+            across, low, high = (x0, min(y0, y1), max(y0, y1)) if vertical else (y0, min(x0, x1), max(x0, x1))
+            for cell in range(int(low // PIECE), int(-(-high // PIECE))):
+                length = min(high, (cell + 1) * PIECE) - max(low, cell * PIECE)
+                if length > 1e-9:
+                    found = self.pieces.setdefault((level, width, vertical, round(across, 3), cell),
+                                                        [0.0, width, length])
+                    found[0] += share
+
+    def segments(self):
+        return [(length, width, height_over(key[0]), min(share, 1.0)) for key, (share, width, length) in
+                self.pieces.items()]
+
+    def inductance_ph(self):
+        return lumped(self.segments())
+
+    def by_layer(self):
+        """[(level, width, drawn length, inductance)] of the route, one line per metal and width."""
+        found = {}
+        for (level, width, *_), (share, _, length) in self.pieces.items():
+            group = found.setdefault((level, width), [0.0, 0.0])
+            group[0] += length
+            group[1] += lumped([(length, width, height_over(level), min(share, 1.0))])
+        return [(level, width, length, value) for (level, width), (length, value) in sorted(found.items())]
+
+    def worst_density(self, current_ma):
+        """(ratio to the rule, level, width, current) of the piece that comes closest to its rule."""
+        worst = (0.0, 0, 0.0, 0.0)
+        for (level, *_), (share, width, _) in self.pieces.items():
+            narrow, fixed, per_um = RULE[level]
+            limit = fixed if width <= narrow else per_um * width
+            found = share * current_ma / limit
+            if found > worst[0]:
+                worst = (found, level, width, share * current_ma)
+        return worst
+
+
+routes = {}
+
+
+def route(net):
+    return routes.setdefault(net, Route())
 
 
 # Kit cells
@@ -224,12 +263,15 @@ def pcell(kind, params):
 AXIS = 5 * PITCH_X
 
 # Bus tracks: level, width, pitch, jumper level, jumper width and reach of the crossover from the axis
-TRACK = {"base": (4, 0.5, 1.5, 3, 0.3, 1.0), "wide": (6, 1.64, 6.0, 5, 2.0, 3.6)}
+TRACK = {"base": (4, 0.5, 1.5, 3, 0.3, 1.0), "wide": (6, 1.64, 6.0, 5, 3.0, 3.6)}
+
+# Pin leads leave the far track side by side, this far either side of the axis: level, width, offset, length
+LEAD = {"base": (4, 1.0, 2.0, 1.0), "wide": (6, 3.0, 5.0, 1.0)}
 
 
 def unit(cx, cy, role, outward=1, base_reach=1.4):
-    """One npn13G2 with its substrate ring tied to the Metal1 grid of the array, collector stub on the outward side."""
-    top.add(gdstk.Reference(npn, (snap(cx), snap(cy))))
+    """One npn13G2 with its substrate ring tied to the Metal1 grid of the array, collector strapped at both ends."""
+    place(npn, cx, cy)
     for x0, y0, x1, y1 in ((-3.35, -3.33, 3.35, -2.73), (-3.35, 2.98, 3.35, 3.78),
                            (-3.35, -2.73, -2.75, 2.98), (2.75, -2.73, 3.35, 2.98)):
         box(1, cx + x0, cy + y0, cx + x1, cy + y1)
@@ -249,6 +291,12 @@ def unit(cx, cy, role, outward=1, base_reach=1.4):
     box(1, cx - outward * (base_reach + 0.2), cy - 1.26, cx - outward * 0.9, cy - 1.02)
     box(1, cx + outward * 0.9, cy + 1.01, cx + outward * 1.6, cy + 1.25)
 
+    # The collector bar is 0.24 um of Metal1, good for 0.36 mA. Its far end is strapped on Metal2
+    # back to the collector's via stack, so each end carries half the current.
+    inner = cx - outward * 0.78
+    box(2, inner - outward * 0.145, cy + 1.01, cx + outward * 1.6, cy + 1.25)
+    box("v1", inner - 0.095, cy + 1.035, inner + 0.095, cy + 1.225)
+
 
 def base_at(cx, cy, outward=1, reach=1.4):
     return cx - outward * reach, cy - 1.3
@@ -262,11 +310,23 @@ def mirror(x):
     return 2 * AXIS - x
 
 
-# Vertical lanes beside the arrays, one per net, from the outermost tap down to the channel
-LANES = {"left": ["vbias", "mid", "gnd", "dio", "bot", "vcc", "vddl", "ref", "ft"],
-         "right": ["vbias", "mid", "gnd", "vcas", "ref", "vcc", "c4m"]}
+def collector_paths(net, cx, cy, outward, column, share):
+    """The two halves of a unit's collector current, from the bar to the column line and on to the pin."""
+    x, y = collector_at(cx, cy, outward)
+    route(net).path([(cx, cy + 1.13, 1, 0.24), (x, cy + 1.13, 1, 0.24), (x, y, 5, 0.24)] + column, share / 2)
+    inner = cx - outward * 0.78
+    route(net).path([(cx, cy + 1.13, 1, 0.24), (inner, cy + 1.13, 2, 0.24), (x, cy + 1.13, 2, 0.24),
+                     (x, y, 5, 0.24)] + column, share / 2)
+
+
+# Vertical lanes beside the arrays, one per net, from the taps to the channel
+# gnd runs next to the arrays, so the ground rows and the capacitors' taps cross no other lane to reach it.
+LANES = {"left": ["gnd", "vbias", "xbias.xmirror.mid"],
+         "right": ["gnd", "vbias", "xbias.xmirror.mid", "vcas", "xbias.ref", "vcc", "xmix.c4m", "tie", "xcas.dio",
+                   "xcas.bot", "vddl", "xbias.ft"]}
 lanes = {"left": {}, "right": {}}
 lane_taps = {"left": {}, "right": {}}
+ground_rows = {"left": [], "right": []}
 
 
 def lane_x(side, net):
@@ -281,8 +341,10 @@ def tap(side, net, y, level, x):
     """A horizontal wire on level from x to the lane of net on that side."""
     lane = lane_x(side, net)
     hline(level, y, x, lane, 0.3 if level == 2 else 0.6)
-    stack(lane, y, min(level, 3), max(level, 3), height=0.85 if net == "vcc" else 0.4)
-    lane_taps[side].setdefault(net, []).append(y)
+    # A tap that lands on a T1/T2 ground row's via stack uses that stack, whose vias its own would crowd
+    if not (net == "gnd" and any(abs(y + shift[0] - other) < 1.0 for other in ground_rows[side])):
+        stack(lane, y, min(level, 3), max(level, 3), height=0.85 if net == "vcc" else 0.4)
+    lane_taps[side].setdefault(net, []).append(y + shift[0])
 
 
 def column_line(level, x, ys, widths):
@@ -291,9 +353,17 @@ def column_line(level, x, ys, widths):
         vline(level, x, y0, y1, width)
 
 
+def column_path(level, x, ys, widths, start):
+    """Route corners along a column line from the unit at ys[start] to its track at ys[-1]."""
+    points = []
+    for index in range(start, len(ys) - 1):
+        points.append((x, ys[index], level, widths[index]))
+    return points
+
+
 def taper(units_carried):
-    """Width for the unit currents of 0.5 mA: 0.6 mA fits 0.3 um, wider lines take 2 mA/um."""
-    return max(0.3, 0.25 * units_carried)
+    """Width for unit currents up to 0.7 mA at 2 mA/um, never under 0.3 um."""
+    return max(0.3, 0.35 * units_carried)
 
 
 def track_y(net, x, near, far):
@@ -324,6 +394,42 @@ def column_end(kind, net, x, near, far, low):
     return y
 
 
+def lead_x(kind, net):
+    """On the far track n runs left of the axis and p right of it, so the leads leave there."""
+    offset = LEAD[kind][2]
+    return AXIS + offset if net.endswith("_p") else AXIS - offset
+
+
+def track_path(kind, net, x, near, far, pin, under="p"):
+    """Route corners from a column end at x on its track to the pin at the end of the net's lead.
+
+    A column on the near track reaches the far one through the crossover on the axis, on the jumper
+    level for the net that passes under.
+    """
+    level, width, _, jumper, jumper_width, _ = TRACK[kind]
+    lead_level, lead_width, _, _ = LEAD[kind]
+    y = track_y(net, x, near, far)
+    lead = lead_x(kind, net)
+    if y == far:
+        points = [(x, far, level, width)]
+    else:
+        jog = (jumper, jumper_width) if net.endswith("_" + under) else (level, width)
+        points = [(x, near, level, width), (AXIS, near) + jog, (AXIS, far, level, width)]
+    return points + [(lead, far, lead_level, lead_width), (lead, pin, lead_level, lead_width)]
+
+
+def leads(pair, kind, far, outward):
+    """Both pins of a pair, side by side on the axis, leaving the far track away from the array."""
+    level, width, _, length = LEAD[kind]
+    track_width = TRACK[kind][1]
+    pin = far + outward * (track_width / 2 + length)
+    for net in pair:
+        x = lead_x(kind, net)
+        vline(level, x, far, pin, width)
+        label(net, level, x, pin - outward * width / 2)
+    return pin
+
+
 def bus_pair(pair, kind, near, far, columns, under="p"):
     """The tracks of a p/n pair and their crossover at the axis.
 
@@ -333,7 +439,7 @@ def bus_pair(pair, kind, near, far, columns, under="p"):
     """
     level, width, _, jumper, jumper_width, reach = TRACK[kind]
     p, n = pair
-    place = (lambda x: x) if under == "p" else mirror
+    where = (lambda x: x) if under == "p" else mirror
     if under == "n":
         columns = [(mirror(x), p if net == n else n) for x, net in columns]
     pad = 1.1 if level == 6 else 0.2
@@ -342,7 +448,7 @@ def bus_pair(pair, kind, near, far, columns, under="p"):
     start = min([AXIS - reach] + [x for x, net in columns if net == p and joins_jumper(kind, net, x)])
 
     def horizontal(layer, y, x0, x1, line_width):
-        hline(layer, y, place(x0), place(x1), line_width)
+        hline(layer, y, where(x0), where(x1), line_width)
 
     horizontal(level, near, left_p - pad + width / 2, AXIS - reach, width)
     horizontal(level, far, AXIS + reach, mirror(left_n) + pad - width / 2, width)
@@ -360,19 +466,17 @@ def bus_pair(pair, kind, near, far, columns, under="p"):
             stack(x, y, jumper, level, width=2.2, height=2.2)
         else:
             stack(x, y, jumper, level)
-    left = min(x for x, net in columns if net in pair)
-    label(pair[0], level, place(left) if under == "p" else mirror(place(left)), near)
-    label(pair[1], level, mirror(place(left)) if under == "p" else place(left), near)
 
 
-def array(y0, kind, devices):
+def array(y0, kind, devices, rows):
     """Core columns 1 to 8 in PATTERN, mirrored about the axis, with the bias units one column further out."""
-    rows = UNITS // 4
     middle = rows // 2 - 1
     centres = [y0 + 3.33 + row * PITCH_Y for row in range(rows)]
-    for name, (array_kind, row, side, (collector, base, emitter)) in BIAS_UNITS.items():
+    for name, (array_kind, row, side) in BIAS_UNITS.items():
         if array_kind != kind:
             continue
+        placed.add(name)
+        collector, base, emitter = DEVICES[name].nets
         cx, cy = (-0.5 if side == "left" else 10.5) * PITCH_X, centres[row + middle]
         unit(cx, cy, "grounded" if emitter == "gnd" else "bias")
         x, y = base_at(cx, cy)
@@ -387,7 +491,7 @@ def array(y0, kind, devices):
         if emitter != "gnd":
             tap(side, emitter, cy, 2, cx)
 
-    # Under T3 and T4 the tie line stands off further from the emitter line
+    # Under T3 and T4 the tie stacks stand off further from the emitter line
     base_reach = 1.4 if kind == "low" else 2.2
     columns = []
     for column in range(1, 9):
@@ -400,7 +504,7 @@ def array(y0, kind, devices):
             if kind == "low":
                 stack(*base_at(cx, cy, outward, base_reach), 1, 3)
             else:
-                stack(*base_at(cx, cy, outward, base_reach), 1, 2)
+                stack(*base_at(cx, cy, outward, base_reach), 1, 5)
                 stack(cx, cy, 2, 4, width=0.4, height=0.85)
     y1 = y0 + rows * PITCH_Y
 
@@ -417,6 +521,7 @@ def array(y0, kind, devices):
                 cuts("v1", min(inner, outer), y - 0.095, max(inner, outer), y + 0.095, 0.19, 0.22)
                 stack(lane, y, 2, 5, width=0.9, height=1.6)
                 stack(lane, y, 5, 6, width=GROUND_STRAP, height=1.7)
+                ground_rows[side].append(y)
             else:
                 stack(lane, y, 1, 3)
             lane_taps[side].setdefault("gnd", []).append(y)
@@ -428,9 +533,10 @@ def array(y0, kind, devices):
 
 def capacitor(name, x, y, side):
     """A cmim with its top plate brought out on TopMetal1 and its bottom plate on a Metal5 tab, both on one side."""
-    kind, params = SIZES[name]
+    kind, params = sizes(name)
+    placed.add(name)
     width, length = um(params["w"]), um(params["l"])
-    top.add(gdstk.Reference(pcell(kind, params), (snap(x), snap(y))))
+    place(pcell(kind, params), x, y)
     edge = x if side == "left" else x + width
 
     def along(offset):
@@ -442,15 +548,17 @@ def capacitor(name, x, y, side):
     stack(along(5.5), y + length - 2.0, 4, 6, width=1.0, height=1.0)
     return (along(5.5), y + length - 2.0), (along(2.5), y + 0.4)
 
+
 # Devices under the channel
 def mos(name, x):
     """A MOS PCell at x with its gate bar, drain bar and source bar. Returns its terminals and right edge."""
-    kind, params = SIZES[name]
-    drain, gate, source = NETS[name]
-    fingers = int(params.get("ng", "1"))
+    kind, params = sizes(name)
+    placed.add(name)
+    drain, gate, source = nets(name)
+    fingers = int(params["ng"])
     length, finger = um(params["l"]), um(params["w"]) / fingers
     cell = pcell(kind, params)
-    top.add(gdstk.Reference(cell, (snap(x), 0)))
+    place(cell, x, 0)
     pitch = length + 0.38
     strips = [x + 0.15 + i * pitch for i in range(fingers + 1)]
     gates = [x + 0.34 + i * pitch for i in range(fingers)]
@@ -466,7 +574,7 @@ def mos(name, x):
         box(2, strip - 0.15, finger / 2 - 0.2, strip + 0.15, finger + 1.1)
     box(2, strips[1] - 0.2, finger + 0.9, max(strips[1::2][-1], drain_x) + 0.2, finger + 1.3)
     terminals.append((drain_x, finger + 1.1, 2, drain))
-    if source in ("gnd", "vcc", "vddl"):
+    if source in SUPPLIES:
         for strip in strips[::2]:
             box(1, strip - 0.08, -1.1, strip + 0.08, 0)
     else:
@@ -479,11 +587,12 @@ def mos(name, x):
 
 
 def resistor(name, x, top_y):
-    kind, params = SIZES[name]
+    kind, params = sizes(name)
+    placed.add(name)
     width, length = um(params["w"]), um(params["l"])
     y = top_y - length - 0.43
-    top.add(gdstk.Reference(pcell(kind, params), (snap(x), snap(y))))
-    upper, lower = NETS[name]
+    place(pcell(kind, params), x, y)
+    upper, lower = nets(name)
     lane = x + width + 0.7
     stack(x + width / 2, y - 0.28, 1, 4)
     hline(4, y - 0.28, x + width / 2, lane, 0.3)
@@ -499,9 +608,13 @@ def tap_strip(x0, x1, kind):
     cuts("cont", x0 + 0.1, -1.4, x1 - 0.1, -1.2, 0.16, 0.5)
 
 
-# Placement
-CHANNEL = ["gnd", "en", "enb", "lsb", "ls", "en_hb", "en_h", "fc1", "fc2", "mtop", "ctop", "ft", "ref", "mid",
-           "vbias", "vcas", "c4m", "dio", "bot", "vddl", "vcc"]
+# Floor plan, from the bottom: base pins, T1/T2, coll pins, a narrow bridge, emit pins, T3/T4 under the
+# tie plates, out pins. Every RF pin pair leaves on the axis. The bias row, its channel and the
+# capacitors sit right of the arrays, and only vbias, mid and gnd cross between the pairs to the
+# reference unit on the left, under the interstage lines that the top draws between the pins.
+CHANNEL = ["gnd", "en", "xbias.enb", "xbias.lsb", "xbias.ls", "en_hb", "en_h", "xbias.fc1", "xbias.fc2",
+           "xbias.xmirror.top", "xcas.top", "xbias.ft", "xbias.ref", "xbias.xmirror.mid", "vbias", "vcas",
+           "xmix.c4m", "tie", "xcas.dio", "xcas.bot", "vddl", "vcc"]
 WIDE = {"gnd": 2.0, "vcc": 2.0, "vddl": 1.0}
 channel_y, y = {}, 6.0
 for net in CHANNEL:
@@ -510,26 +623,66 @@ for net in CHANNEL:
     y += width + 0.7
 channel_top = y + 0.5
 
+left_reach, right_reach = PITCH_X + len(LANES["left"]) + 1.5, 11 * PITCH_X + len(LANES["right"]) + 1.5
+
+# T1/T2 with the base tracks and leads under them
+rows_low, rows_high = len(T1) // 4, len(T3) // 4
+low_bottom = 8.0
+centres, low_top, columns, base_reach = array(low_bottom, "low", [("base_p", "coll_p"), ("base_n", "coll_n")],
+                                              rows_low)
+base_near, base_far = low_bottom - 1.5, low_bottom - 3.0
+coll_near, coll_far = low_top + 2.0, low_top + 2.0 + TRACK["wide"][2]
+base_pin = leads(("base_p", "base_n"), "base", base_far, -1)
+coll_pin = leads(("coll_p", "coll_n"), "wide", coll_far, 1)
+base_ends, coll_ends = [], []
+share = 1 / len(T1)
+for cx, outward, (base, collector) in columns:
+    x = base_at(cx, 0, outward, base_reach)[0]
+    y = column_end("base", base, x, base_near, base_far, 3)
+    vline(3, x, y, centres[-1] - 1.3, 0.3)
+    base_ends.append((x, base))
+    for row, cy in enumerate(centres):
+        route(base).path([(cx, cy - 1.14, 1, 0.24), (x, cy - 1.14, 3, 0.3), (x, y, 3, 0.3)]
+                         + track_path("base", base, x, base_near, base_far, base_pin), share)
+    x = collector_at(cx, 0, outward)[0]
+    y = column_end("wide", collector, x, coll_near, coll_far, 5)
+    ys = [cy + 1.3 for cy in centres] + [y]
+    widths = [taper(row + 1) for row in range(rows_low)]
+    column_line(5, x, ys, widths)
+    coll_ends.append((x, collector))
+    for row, cy in enumerate(centres):
+        collector_paths(collector, cx, cy, outward, column_path(5, x, ys, widths, row)
+                        + track_path("wide", collector, x, coll_near, coll_far, coll_pin), share)
+bus_pair(("base_p", "base_n"), "base", base_near, base_far, base_ends)
+bus_pair(("coll_p", "coll_n"), "wide", coll_near, coll_far, coll_ends)
+
+# Bridge between the pairs, clear of the coll and emit tracks' via stacks. The gnd bridge on Metal5
+# carries the left half's emitter current, 8 mA at most, and joins the TopMetal1 straps of the gnd lanes.
+BRIDGE = {"vbias": (2, 3.5, 0.5), "xbias.xmirror.mid": (2, 4.7, 0.5), "gnd": (5, 6.5, 4.0)}
+for net, (level, offset, width) in BRIDGE.items():
+    y = coll_far + offset
+    hline(level, y, lane_x("left", net), lane_x("right", net), width)
+    for side in ("left", "right"):
+        if net == "gnd":
+            stack(lane_x(side, net), y, 5, 6, width=GROUND_STRAP, height=width)
+        else:
+            stack(lane_x(side, net), y, 2, 3)
+            lane_taps[side].setdefault(net, []).append(y)
+emit_far = coll_far + 12.0
+
+# Bias row and channel right of the arrays and below the capacitors
+block_y = 2.0 - channel_top
+shift[0] = block_y
+
 drops = []  # (x, y, level, net) of each terminal below the channel
 supply_drops = {}  # x of a tap strip drop: bottom pad width and line width
 
-# Drops from below keep out of the x ranges where lanes come down into the channel from above.
-left_reach, right_reach = PITCH_X + len(LANES["left"]) + 1.5, 11 * PITCH_X + len(LANES["right"]) + 1.5
-forbidden = [(-left_reach - 1.5, -PITCH_X + 0.5), (11 * PITCH_X - 0.5, right_reach + 0.5)]
-
-
-def free(x, width):
-    for left, right in forbidden:
-        if x < right and x + width > left:
-            return right + 1.5
-    return x
-
-
-# Low-voltage inverter, left of everything
-x = -60.0
+# Low-voltage inverter, left of the row
+x0 = right_reach + 5.0
+x = x0 + 2.0
 low_nmos, x = mos("xbias.xmnen", x)
-tap_strip(-62.0, x, "p")
-drops += low_nmos + [(-61.7, -1.3, 1, "gnd")]
+tap_strip(x0, x, "p")
+drops += low_nmos + [(x0 + 0.3, -1.3, 1, "gnd")]
 x += 2.5
 nwell_left = x - 1.2
 low_pmos, x = mos("xbias.xmpen", x + 1.3)
@@ -540,20 +693,13 @@ x += 3.0
 
 # Thick-oxide NMOS
 hv_left = x
-nmos_names = ["xbias.xmnls1", "xbias.xmnls2", "xbias.xmnb1", "xbias.xmnb2", "xbias.xmnft",
-              "xbias.xmirror.xmnvb", "xbias.xmirror.xmnref", "xcas.xmnpd", "xcas.xmnbot"]
+nmos_names = [name for name in DEVICES if DEVICES[name].kind == "nmosHV"]
 strip_left = x
 drops.append((x + 0.3, -1.3, 1, "gnd"))
 supply_drops[x + 0.3] = (1.0, 0.5)
 x += 2.0
 segments = []
 for name in nmos_names:
-    start = free(x, 5.0)
-    if start != x:
-        segments.append((strip_left, x))
-        strip_left = start - 2.0
-        drops.append((strip_left + 0.3, -1.3, 1, "gnd"))
-        x = start
     terminals, x = mos(name, x)
     drops += terminals
     x += 1.5
@@ -563,9 +709,7 @@ for left, right in segments:
 x += 2.5
 
 # Thick-oxide PMOS in one well at vcc
-pmos_names = ["xbias.xmpls1", "xbias.xmpls2", "xbias.xmpb1", "xbias.xmpb2", "xbias.xmpfc1", "xbias.xmpfc2",
-              "xbias.xmirror.xmpref", "xcas.xmpsw"]
-x = free(x, 45.0)
+pmos_names = [name for name in DEVICES if DEVICES[name].kind == "pmosHV"]
 well_left = x
 drops.append((x + 0.9, -1.3, 1, "vcc"))
 supply_drops[x + 0.9] = (2.2, 1.0)
@@ -584,9 +728,7 @@ cuts("v1", well_left + 3.2, -1.395, x - 0.7, -1.205, 0.19, 0.22)
 x += 3.0
 
 # Resistors hanging under the channel
-for name in ["xbias.xmirror.xrref", "xbias.xmirror.xrbleed", "xbias.xrft", "xbias.xrfc",
-             "xcas.xrtop", "xcas.xrbot", "xmix.xr4"]:
-    x = free(x, um(SIZES[name][1]["w"]) + 1.5)
+for name in [name for name in DEVICES if DEVICES[name].kind == "rppd"]:
     terminals, x = resistor(name, x, 3.5)
     drops += terminals
     x += 1.5
@@ -600,117 +742,121 @@ for x, y, level, net in drops:
     vline(4, x, y, channel_y[net], width)
     if net != "gnd" or abs(x - ground_pin) > GROUND_STRAP / 2:
         stack(x, channel_y[net], 2, 4, width=max(width, 0.4), height=WIDE.get(net, 0.4) if x in supply_drops else 0.4)
+shift[0] = 0.0
 
-# Low array with the base tracks under it, kept clear of the channel's coupling reach
-low_bottom = channel_top + 11.5
-centres, low_top, columns, base_reach = array(low_bottom, "low", [("base_p", "coll_p"), ("base_n", "coll_n")])
-base_near, base_far = low_bottom - 1.5, low_bottom - 3.0
-coll_near, coll_far = low_top + 2.0, low_top + 2.0 + TRACK["wide"][2]
-base_ends, coll_ends = [], []
-for cx, outward, (base, collector) in columns:
-    x = base_at(cx, 0, outward, base_reach)[0]
-    y = column_end("base", base, x, base_near, base_far, 3)
-    vline(3, x, y, centres[-1] - 1.3, 0.3)
-    base_ends.append((x, base))
-    x = collector_at(cx, 0, outward)[0]
-    y = column_end("wide", collector, x, coll_near, coll_far, 5)
-    column_line(5, x, [centres[0] + 1.3, centres[1] + 1.3, centres[2] + 1.3, centres[3] + 1.3, y],
-                [taper(1), taper(2), taper(3), taper(4)])
-    coll_ends.append((x, collector))
-bus_pair(("base_p", "base_n"), "base", base_near, base_far, base_ends)
-bus_pair(("coll_p", "coll_n"), "wide", coll_near, coll_far, coll_ends)
-
-# High array, emitter tracks under it, collector tracks over it, and the tied bases joined on the top ring.
-# The coll and emit crossovers stay out of each other's coupling reach.
-high_bottom = low_top + 2 * TRACK["wide"][2] + 14.0
-centres, high_top, columns, base_reach = array(high_bottom, "high", [("emit_p", "out_p"), ("emit_n", "out_n")])
-emit_near, emit_far = high_bottom - 2.0, high_bottom - 2.0 - TRACK["wide"][2]
+# T3/T4 with the emit tracks and leads under them and the out tracks and leads over them
+emit_near = emit_far + TRACK["wide"][2]
+high_bottom = emit_near + 2.0
+centres, high_top, columns, base_reach = array(high_bottom, "high", [("emit_p", "out_p"), ("emit_n", "out_n")],
+                                               rows_high)
 out_near, out_far = high_top + 2.0, high_top + 2.0 + TRACK["wide"][2]
-tie_y, tie_top = high_top - 0.4, out_far + 10.5
+emit_pin = leads(("emit_p", "emit_n"), "wide", emit_far, -1)
+out_pin = leads(("out_p", "out_n"), "wide", out_far, 1)
+tie_y = high_top - 0.4
 emit_ends, out_ends, tie_ends = [], [], []
+share = 1 / len(T3)
 for cx, outward, (emitter, collector) in columns:
     y = column_end("wide", emitter, cx, emit_near, emit_far, 4)
-    column_line(4, cx, [y, centres[0], centres[1], centres[2], centres[3]],
-                [taper(4), taper(3), taper(2), taper(1)])
+    ys = [centres[row] for row in reversed(range(rows_high))] + [y]
+    widths = [taper(rows_high - row) for row in reversed(range(rows_high))]
+    column_line(4, cx, ys, widths)
     emit_ends.append((cx, emitter))
+    for row in range(rows_high):
+        route(emitter).path(column_path(4, cx, ys, widths, rows_high - 1 - row)
+                            + track_path("wide", emitter, cx, emit_near, emit_far, emit_pin, "n"), share)
     x = collector_at(cx, 0, outward)[0]
     y = column_end("wide", collector, x, out_near, out_far, 5)
-    column_line(5, x, [centres[0] + 1.3, centres[1] + 1.3, centres[2] + 1.3, centres[3] + 1.3, y],
-                [taper(1), taper(2), taper(3), taper(4)])
+    ys = [cy + 1.3 for cy in centres] + [y]
+    widths = [taper(row + 1) for row in range(rows_high)]
+    column_line(5, x, ys, widths)
     out_ends.append((x, collector))
+    for row, cy in enumerate(centres):
+        collector_paths(collector, cx, cy, outward, column_path(5, x, ys, widths, row)
+                        + track_path("wide", collector, x, out_near, out_far, out_pin), share)
     x = base_at(cx, 0, outward, base_reach)[0]
     vline(2, x, centres[0] - 1.3, tie_y, 0.3)
-    tie_ends.append(x)
+    tie_ends.append((cx, outward, x))
 bus_pair(("emit_p", "emit_n"), "wide", emit_near, emit_far, emit_ends, under="n")
 bus_pair(("out_p", "out_n"), "wide", out_near, out_far, out_ends)
 
-# The tie leaves the array at both ends and keeps clear of the out crossover
-hline(2, tie_y, min(tie_ends), max(x for x in tie_ends if x < AXIS), 0.5)
-hline(2, tie_y, min(x for x in tie_ends if x > AXIS), max(tie_ends), 0.5)
-hline(2, tie_top, min(tie_ends), max(tie_ends), 0.3)
-for x in (min(tie_ends), max(tie_ends)):
-    vline(2, x, tie_y, tie_top, 0.3)
-label("tie", 2, AXIS, tie_top)
-
-# Tie capacitor on the axis over the array, its ground tab out of the coupling reach of the out tracks
-name = "xmix.xctie"
-side_length = um(SIZES[name][1]["w"])
-cap_x, cap_y = AXIS - side_length / 2, tie_top + 4.0
-top.add(gdstk.Reference(pcell(*SIZES[name]), (snap(cap_x), snap(cap_y))))
-stack(AXIS, tie_top, 2, 6, width=1.0, height=1.0)
-vline(6, AXIS, tie_top, cap_y + 2.0, 1.7)
-box(5, cap_x - 0.6, cap_y - 0.6, cap_x - 3.5, cap_y + 1.4)
-box(5, cap_x + side_length + 0.6, cap_y - 0.6, cap_x + side_length + 3.5, cap_y + 1.4)
-for side, x in (("left", cap_x - 2.5), ("right", cap_x + side_length + 2.5)):
-    stack(x, cap_y + 0.4, 4, 5, width=1.0, height=1.0)
-    tap(side, "gnd", cap_y + 0.4, 4, x)
-
-# Capacitors, decoupling on the left and the cascode base pair on the right
-cap_x = -left_reach - 6.5
-y = channel_top + 2.0
-for name in ["xcdvcc", "xcdvddl", "xbias.xmirror.xcref", "xbias.xcft"]:
-    width = um(SIZES[name][1]["w"])
-    upper, lower = capacitor(name, cap_x - width, y, "right")
-    tap("left", NETS[name][0], upper[1], 4, upper[0])
-    tap("left", NETS[name][1], lower[1], 4, lower[0])
-    y += width + 4.0
-right_caps = right_reach + 6.5
-y = channel_top + 2.0
-for name in ["xmix.xc4", "xbias.xmirror.xcvb"]:
-    upper, lower = capacitor(name, right_caps, y, "left")
-    tap("right", NETS[name][0], upper[1], 4, upper[0])
-    tap("right", NETS[name][1], lower[1], 4, lower[0])
-    y += um(SIZES[name][1]["l"]) + 4.0
-
-# Lanes down to the channel
+# Tie plates over the T3/T4 array, one between each pair of out column lines, right above the bases of
+# the columns it serves. Their top plates reach a TopMetal2 ground plane, which lies far enough above
+# the out and emit column lines to add little to their capacitance.
+plates = sorted({x for _, _, x in tie_ends if abs(x - AXIS) > PITCH_X / 2} | {AXIS})
+if len(plates) != len(TIE_CAPS):
+    raise SystemExit(f"core.py: {len(plates)} tie plates drawn for {len(TIE_CAPS)} tie capacitors in the schematic")
+for name, x in zip(TIE_CAPS, plates):
+    kind, params = sizes(name)
+    placed.add(name)
+    width, length = um(params["w"]), um(params["l"])
+    if length > high_top - high_bottom - 1.2:
+        raise SystemExit(f"core.py: {name} is longer than the T3/T4 array it covers")
+    bottom = high_bottom + (high_top - high_bottom - length) / 2
+    place(pcell(kind, params), x - width / 2, bottom)
+    box(6, x - 1.0, bottom + 0.33, x + 1.0, bottom + length - 0.33)
+    cuts("tv2", x - 0.45, bottom + 0.83, x + 0.45, bottom + length - 0.83, 0.9, 1.06)
+    served = [(cx, outward) for cx, outward, stub in tie_ends if abs(stub - x) < width / 2 + 0.6]
+    for cx, outward in served:
+        for cy in centres:
+            route(f"tie{plates.index(x)}").path([(cx, cy - 1.14, 1, 0.24), (cx - outward * base_reach, cy - 1.14,
+                                                                              1, 0.24)], 1 / (len(served) * rows_high))
+box(7, lane_x("left", "gnd") - GROUND_STRAP / 2, high_bottom + 1.0, lane_x("right", "gnd") + GROUND_STRAP / 2,
+    high_top - 1.0)
 for side in ("left", "right"):
-    for net, x in lanes[side].items():
-        highest = max(lane_taps[side][net])
-        vline(3, x, channel_y[net], highest, 0.5)
-        if net != "gnd":
-            stack(x, channel_y[net], 2, 3, height=1.8 if net == "vcc" else 0.4)
-        drops.append((x, channel_y[net], 3, net))
+    cuts("tv2", lane_x(side, "gnd") - 0.45, high_bottom + 1.5, lane_x(side, "gnd") + 0.45, high_top - 1.5, 0.9, 1.06)
 
-# Ground straps on TopMetal1 from the low array rows to the gnd pin at the left end of the channel
+# The tie bar along the top of the array, and over the ground rows' stacks to its lane and xrtie
+left_stubs = [x for _, _, x in tie_ends if x < AXIS]
+right_stubs = [x for _, _, x in tie_ends if x > AXIS]
+hline(2, tie_y, min(left_stubs), max(left_stubs), 0.5)
+hline(2, tie_y, min(right_stubs), max(right_stubs), 0.5)
+vline(2, max(right_stubs), tie_y, high_top + 0.5, 0.3)
+tap("right", "tie", high_top + 0.5, 2, max(right_stubs))
+label("tie", 2, max(right_stubs), tie_y)
+
+# Capacitors in one column over the channel, the cascode base pair first
+right_caps = right_reach + 6.5
+y = block_y + channel_top + 3.0
+for name in ["xmix.xc4", "xbias.xmirror.xcvb", "xcdvcc", "xcdvddl", "xbias.xmirror.xcref", "xbias.xcft"]:
+    upper, lower = capacitor(name, right_caps, y, "left")
+    tap("right", nets(name)[0], upper[1], 4, upper[0])
+    tap("right", nets(name)[1], lower[1], 4, lower[0])
+    y += um(sizes(name)[1]["l"]) + 4.0
+
+# Left lanes between their taps, right lanes down to the channel
+for net, x in lanes["left"].items():
+    vline(3, x, min(lane_taps["left"][net]), max(lane_taps["left"][net]), 0.5)
+for net, x in lanes["right"].items():
+    ends = lane_taps["right"][net] + [block_y + channel_y[net]]
+    vline(3, x, min(ends), max(ends), 0.5)
+    if net != "gnd":
+        stack(x, block_y + channel_y[net], 2, 3, height=1.8 if net == "vcc" else 0.4)
+    drops.append((x, channel_y[net], 3, net))
+
+# Ground straps on TopMetal1 from the T1/T2 rows to the plane over T3/T4, on the right from the channel
 for side in ("left", "right"):
     x = lanes[side]["gnd"]
-    vline(6, x, channel_y["gnd"], low_top - 0.3, GROUND_STRAP)
+    vline(6, x, low_bottom + 0.1 if side == "left" else block_y + channel_y["gnd"], high_top - 1.0, GROUND_STRAP)
     vline(4, x, low_bottom + 0.1, low_top - 0.3, 0.9)
-    stack(x, channel_y["gnd"], 2, 6, width=3.0, height=GROUND_STRAP)
+stack(lanes["right"]["gnd"], block_y + channel_y["gnd"], 2, 6, width=0.4, height=GROUND_STRAP)
+
+# Channel tracks, the gnd strap along them and the supply ports
+shift[0] = block_y
 hline(6, channel_y["gnd"], ground_pin, lanes["right"]["gnd"], GROUND_STRAP)
 stack(ground_pin, channel_y["gnd"], 2, 6, width=GROUND_STRAP, height=GROUND_STRAP)
-
-# Channel tracks
 for net in CHANNEL:
     xs = [x for x, _, _, name in drops if name == net]
     if xs:
         hline(2, channel_y[net], min(xs) - 0.3, max(xs) + 0.3, WIDE.get(net, 0.5))
-
-# Supply ports
 left_end = {net: min(x for x, _, _, name in drops if name == net) for net in CHANNEL}
 for net in ("vcas", "vbias", "en", "vcc", "vddl"):
     label(net, 2, left_end[net], channel_y[net])
 label("gnd", 6, ground_pin, channel_y["gnd"])
+shift[0] = 0.0
+
+missing = [name for name in DEVICES if name not in placed]
+if missing:
+    raise SystemExit(f"core.py: the schematic's {', '.join(missing)} are not drawn")
 
 # Lower left corner at the origin
 (left, bottom), _ = top.bounding_box()
@@ -720,5 +866,24 @@ for shape in top.polygons + top.references + top.labels:
     else:
         shape.origin = (snap(shape.origin[0] - left), snap(shape.origin[1] - bottom))
 
-OUT.parent.mkdir(parents=True, exist_ok=True)
-library.write_gds(str(OUT))
+out = Path(arguments.gds)
+out.parent.mkdir(parents=True, exist_ok=True)
+library.write_gds(str(out))
+
+# Route inductance of each pin route, the larger of its p and n legs, and of the tie plates
+found = {name: routes[name].inductance_ph() for name in routes}
+values = {f"lr_{pair}": max(found[f"{pair}_p"], found[f"{pair}_n"]) for pair in ("base", "coll", "emit", "out")}
+values["lr_tie"] = max(value for name, value in found.items() if name.startswith("tie"))
+Path(arguments.routes).write_text(routes_text(values))
+print("route inductance (pH): " + ", ".join(f"{name} {value:.2f}" for name, value in sorted(found.items())))
+for name in ("base_p", "coll_p", "emit_p", "out_p", "tie0"):
+    for level, width, length, value in routes[name].by_layer():
+        print(f"route {name}: level {level}, {width:.2f} um wide at {height_over(level):.2f} um, "
+              f"{length:.1f} um drawn, {value:.2f} pH")
+
+# Current density against the rule, per RF net
+currents = {"base": UNIT_MA / 100, "coll": UNIT_MA, "emit": UNIT_MA, "out": UNIT_MA}
+for net in sorted(name for name in routes if not name.startswith("tie")):
+    total = currents[net[:-2]] * (len(T1) if net[:-2] in ("base", "coll") else len(T3))
+    ratio, level, width, current = routes[net].worst_density(total)
+    print(f"current density {net}: {current:.3f} mA on {width:.2f} um of level {level}, {100 * ratio:.0f} % of the rule")
