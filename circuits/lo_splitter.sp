@@ -3,9 +3,9 @@
 .subckt lo_splitter lo base_p base_n gnd
 
 xc1 lo la cap_cmim w=12.8u l=12.8u $ 250 fF series input, trims the reactance left at the port
-xlsh la gnd ind l=16p f0=140e9 $ 16 pH shunt, resonates the arms so the low base resistance is turned up towards 50 ohm
-xc2p la base_p cap_cmim w=6.3u l=6.3u $ 60 fF, small so each arm is mostly reactive and the LO swing at the base is large
-xc2n la base_n cap_cmim w=6.3u l=6.3u $ equal to xc2p so the two bases see the LO in phase
+xlsh la gnd ind l=14p f0=140e9 $ 14 pH shunt, resonates the arms with the base leads so the low base resistance is turned up towards 50 ohm
+xc2p la base_p cap_cmim w=5.2u l=5.2u $ 42 fF, small so each arm is mostly reactive and the LO swing at the base is large; the base lead takes up part of its reactance
+xc2n la base_n cap_cmim w=5.2u l=5.2u $ equal to xc2p so the two bases see the LO in phase
 
 * Estimated wire loads
 cw1 lo gnd 3f

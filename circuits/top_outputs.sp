@@ -1,3 +1,5 @@
-* Tie route and output balun on the T3/T4 side, placed inside the top and its bench variants
-xroute tie vcas ind l={ltie} f0=140e9 $ route from the tied T3/T4 bases to C4, 20 pH expected
-xbal out_p out_n rf vcc gnd output_balun
+* Collector leads and output balun on the T3/T4 side, placed inside the top and its bench variants
+* The leads are the start of the balun's primary, which is shortened by both.
+xlop out_p prim_p ind l={lr_out} f0=140e9
+xlon out_n prim_n ind l={lr_out} f0=140e9
+xbal prim_p prim_n rf vcc gnd output_balun lead={lr_out}
