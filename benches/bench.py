@@ -27,6 +27,13 @@ WATCH_PERIOD = 0.2
 
 ERRORS = re.compile(r"(?m)^\s*Error|fatal error|Transient op failed|timestep too small")
 
+# Routes inside the core that a capacitance-only extraction leaves out
+# Each capacitor on the net reaches it through its own inductor of the given
+# value. lr_tie is set in circuits/routes.sp, which every deck on the cells includes.
+CORE_ROUTES = (("tie", "lr_tie*tie_scale"),)
+ROUTE_SCALES = {"tie_scale": 1}
+ROUTED_NETLIST = "cells_routed.spice"
+
 
 class BenchError(Exception):
     pass
@@ -103,6 +110,95 @@ def subckts(lines):
     return found
 
 
+def statements(lines):
+    """[[physical lines]] of each statement, a statement's continuation lines and the comments between them kept with it."""
+    found, pending = [], []
+    for line in lines:
+        text = line.strip()
+        if text.startswith("+") and found:
+            found[-1] += pending + [line]
+            pending = []
+        elif not text or text.startswith("*"):
+            pending.append(line)
+        else:
+            found += [[comment] for comment in pending] + [[line]]
+            pending = []
+    return found + [[comment] for comment in pending]
+
+
+def code_spans(line, first):
+    """(start, end) of every word of one physical line, without its inline comment or continuation mark."""
+    comment = re.search(r"(^|\s)[$;]", line)
+    text = line[:comment.start()] if comment else line
+    start = 0 if first else text.index("+") + 1
+    return [(start + match.start(), start + match.end()) for match in re.finditer(r"\S+", text[start:])]
+
+
+def instance_terminals(statement):
+    """(name, model, [(line, start, end) of each terminal]) of an x instance, or None for any other statement."""
+    spans = []
+    for number, line in enumerate(statement):
+        text = line.strip()
+        if not text or text.startswith("*"):
+            continue
+        spans += [(number, begin, end) for begin, end in code_spans(line, number == 0)]
+    if not spans:
+        return None
+    words = [statement[number][begin:end] for number, begin, end in spans]
+    if not words[0].lower().startswith("x"):
+        return None
+    joined = re.sub(r"\s*=\s*", "=", " ".join(words))
+    plain = []
+    for word in joined.split():
+        if "=" in word or word.lower() == "params:":
+            break
+        plain.append(word)
+    if len(plain) < 2:
+        return None
+    return words[0], plain[-1].lower(), spans[1:len(plain) - 1]
+
+
+def insert_routes(lines, net, inductance):
+    """The netlist with every cap_cmim terminal on net moved to a node of its own, which an inductor joins to net.
+
+    The route follows its capacitor in the same subckt, as x<name>_route from the
+    new node to net, so a hierarchical and a flat netlist are treated alike.
+    """
+    net = net.lower()
+    words = {word.lower() for line in lines for word in line.split()}
+    out, placed = [], 0
+    for statement in statements(lines):
+        found = instance_terminals(statement)
+        if found is None or found[1] != "cap_cmim":
+            out += statement
+            continue
+        name, _, terminals = found
+        on_net = [(number, begin, end) for number, begin, end in terminals
+                  if statement[number][begin:end].lower() == net]
+        if len(on_net) > 1:
+            raise BenchError(f"{name} has both terminals on {net}, so no route can be placed")
+        if not on_net:
+            out += statement
+            continue
+        number, begin, end = on_net[0]
+        node, route = f"{net}_{name[1:].lower()}", f"x{name[1:].lower()}_route"
+        if node in words or route in words:
+            raise BenchError(f"the route {route} or its node {node} is already in the netlist")
+        statement = list(statement)
+        statement[number] = statement[number][:begin] + node + statement[number][end:]
+        out += statement + [f"{route} {node} {net} ind l={{{inductance}}} f0=140e9"]
+        placed += 1
+    if not placed:
+        raise BenchError(f"no cap_cmim instance has a terminal on net {net}, so its route cannot be placed")
+    return out
+
+
+def routed(lines, routes=CORE_ROUTES):
+    for net, inductance in routes:
+        lines = insert_routes(lines, net, inductance)
+    return lines
+
+
 def thermal_nodes(lines):
     """Thermal nodes of every npn13G2 instance, as ngspice names them after flattening."""
     tree, nodes = subckts(lines), []
@@ -150,18 +246,29 @@ def supplies():
 
 
 class Deck:
-    """A bench deck on the header and cells that signoff wrote for this run, or on neither."""
+    """A bench deck on the header and cells that signoff wrote for this run, or on neither.
+
+    The cells come with the core's routes placed (CORE_ROUTES), from a copy in
+    the run folder, and their scales default to 1.
+    """
 
     def __init__(self, bench, folder, cells=True):
         self.folder = Path(folder)
         lines = inline(ROOT / "benches" / f"{bench}.sp")
         self.body, self.control = split_control(lines[1:])
         self.head = [f"{bench} at {os.environ.get('SIGNOFF_CORNER', '?')}"]
-        self.netlist = []
+        self.netlist, self.scales = [], {}
         if cells:
             header, netlist = signoff_env("SIGNOFF_HEADER"), signoff_env("SIGNOFF_NETLIST")
-            self.netlist = Path(netlist).read_text().splitlines()
-            self.head += [f'.include "{header}"', f'.include "{netlist}"']
+            try:
+                text = Path(netlist).read_text()
+            except OSError as error:
+                raise BenchError(f"cannot read the cells {netlist}: {error}") from None
+            self.netlist = routed(text.splitlines())
+            copy = (self.folder / ROUTED_NETLIST).resolve()
+            copy.write_text("\n".join(self.netlist) + "\n")
+            self.head += [f'.include "{header}"', f'.include "{copy}"']
+            self.scales = dict(ROUTE_SCALES)
         self.thermal = thermal_nodes(self.netlist + self.body)
         self.own = set(deck_params(self.body))
 
@@ -170,6 +277,7 @@ class Deck:
 
         A parameter that the deck sets itself keeps the deck's value.
         """
+        params = self.scales | params
         lines = self.head + [f".param {key}={value:.10g}" for key, value in params.items() if key not in self.own]
         lines += self.body + list(extra)
         lines += [".control"] + list(self.control if control is None else control) + [".endc", ".end"]

@@ -1,17 +1,20 @@
 cascode: common-mode impedance at the T3/T4 emitters, LO-on bias
 
+.include ../circuits/routes.sp
 .include ../circuits/top_inputs.sp
 xcore base_p base_n coll_p coll_n emit_p emit_n out_p out_n tie vcas vbias en vcc vddl 0 core
-
-* Route from the tied bases to C4, at its estimate and then doubled
-.param ltie=20p
 .include ../circuits/top_outputs.sp
 
-* Interstage lines, opened at the emitters
-* The 1 mH closes each cut for DC only. With the collector capacitance it
-* resonates below 100 MHz, far under the sweep.
-xtlp coll_p line_p tline z0=50 td=0.5p f0=140e9
-xtln coll_n line_n tline z0=50 td=0.5p f0=140e9
+* Interstage lines with the core's leads, opened at the emitters
+* The emitter leads stay on the line side, so the two impedances add up to the
+* loop's. The 1 mH closes each cut for DC only. With the collector capacitance
+* it resonates below 100 MHz, far under the sweep.
+xlcp coll_p line_cp ind l={lr_coll} f0=140e9
+xlcn coll_n line_cn ind l={lr_coll} f0=140e9
+xtlp line_cp line_ep tline z0=50 td=0.05p f0=140e9
+xtln line_cn line_en tline z0=50 td=0.05p f0=140e9
+xlep line_ep line_p ind l={lr_emit} f0=140e9
+xlen line_en line_n ind l={lr_emit} f0=140e9
 lcutp line_p emit_p 1m
 lcutn line_n emit_n 1m
 
@@ -92,30 +95,12 @@ print base_inject_ua collector_ma
 if abs(device - target) >= tolerance
   echo "Error: the base current search missed the device current"
 else
-  * Emitter side, then line side, at the estimated route
+  * Emitter side, then line side
   alter @iep[acmag] = 1
   alter @ien[acmag] = 1
   ac dec 200 1g 400g
   let zemit = (v(emit_p) + v(emit_n)) / 2
-  set emit20 = $curplot
-  alter @iep[acmag] = 0
-  alter @ien[acmag] = 0
-  alter @ilp[acmag] = 1
-  alter @iln[acmag] = 1
-  ac dec 200 1g 400g
-  let zline = (v(line_p) + v(line_n)) / 2
-  set line20 = $curplot
-
-  * The same with the route doubled
-  alterparam ltie=40p
-  reset
-  alter ibp dc = inject
-  alter ibn dc = inject
-  alter @iep[acmag] = 1
-  alter @ien[acmag] = 1
-  ac dec 200 1g 400g
-  let zemit = (v(emit_p) + v(emit_n)) / 2
-  set emit40 = $curplot
+  set emit_plot = $curplot
   alter @iep[acmag] = 0
   alter @ien[acmag] = 0
   alter @ilp[acmag] = 1
@@ -123,15 +108,12 @@ else
   ac dec 200 1g 400g
   let zline = (v(line_p) + v(line_n)) / 2
 
-  let emit_re = real({$emit20}.zemit)
-  let emit_im = imag({$emit20}.zemit)
-  let line_re = real({$line20}.zline)
-  let line_im = imag({$line20}.zline)
-  let emit40_re = real({$emit40}.zemit)
-  let emit40_im = imag({$emit40}.zemit)
-  let line40_re = real(zline)
-  let line40_im = imag(zline)
-  wrdata cascode_z.txt emit_re emit_im line_re line_im emit40_re emit40_im line40_re line40_im
+  let emit_re = real({$emit_plot}.zemit)
+  let emit_im = imag({$emit_plot}.zemit)
+  let line_re = real(zline)
+  let line_im = imag(zline)
+  * benches/cascode.py sets route_data for each route scale
+  wrdata $route_data emit_re emit_im line_re line_im
 end
 .endc
 

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Figures of the cascode bench from the impedances that its deck writes."""
+"""Figures of the cascode bench from the impedances that its runs wrote."""
 
 import math
 import os
@@ -12,16 +12,16 @@ DATA = "cascode_z.txt"
 BAND = (1e9, 400e9)
 STEP = 10 ** (1 / 100)
 # figure tag, emitter and line columns, route
-ROUTES = (("", "emit", "line", "20 pH"), ("40ph_", "emit40", "line40", "40 pH"))
+ROUTES = (("", "emit", "line", "estimated route"), ("double_", "emit2", "line2", "doubled route"))
 COLUMNS = ("frequency", "emit_re", "emit_im", "line_re", "line_im",
-           "emit40_re", "emit40_im", "line40_re", "line40_im")
+           "emit2_re", "emit2_im", "line2_re", "line2_im")
 
 
 class DataError(Exception):
     pass
 
 
-def read(path):
+def read(path, columns=COLUMNS):
     """{column: array} from a wrdata file written with wr_singlescale and wr_vecnames."""
     path = Path(path)
     try:
@@ -31,9 +31,9 @@ def read(path):
     if not lines:
         raise DataError(f"{path}: empty file")
     names = lines[0]
-    missing = [name for name in COLUMNS if name not in names]
+    missing = [name for name in columns if name not in names]
     if missing or len(set(names)) != len(names):
-        raise DataError(f"{path}: header {' '.join(names)!r} does not name each of {' '.join(COLUMNS)} once")
+        raise DataError(f"{path}: header {' '.join(names)!r} does not name each of {' '.join(columns)} once")
     if len(lines) < 3:
         raise DataError(f"{path}: fewer than two data rows")
     rows = []
@@ -65,7 +65,7 @@ def check_routes_differ(data):
             scale = 1e-9 * (np.max(np.abs(data[base])) + 1.0)
             if np.max(np.abs(data[base] - data[doubled])) > scale:
                 return
-        raise DataError(f"the {label} impedances repeat the {ROUTES[0][3]} ones, so the route was never changed")
+        raise DataError(f"the {label} impedances repeat those of the {ROUTES[0][3]}, so the route was never changed")
 
 
 def crossings(freq, reactance, resistance):

@@ -16,7 +16,7 @@ xmirror ref helper vbias vcas en_hb vcc 0 beta_mirror
 xcas vcas en_h en_hb vcc 0 cascode_bias
 
 * The macro's wiring around its mixer, which has its bases shifted and its collectors sensed
-.param ltie=20p
+.include ../circuits/routes.sp
 .include ../circuits/top_inputs.sp
 xmix mix_p mix_n sense_p sense_n emit_p emit_n out_p out_n tie vcas 0 mixer_core
 .include ../circuits/top_outputs.sp

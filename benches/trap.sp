@@ -5,7 +5,7 @@ trap: the macro against a copy with a 2 GHz trap between the pairs
 
 * The top with an ideal series L-C to ground at each interstage node.
 * trap = 1 shorts the IF current of T1/T2 there, so T3/T4 see no IF to remix.
-.subckt upconverter_trap ifp ifn lo rf en clk ready vcc vddl gnd ltie=20p
+.subckt upconverter_trap ifp ifn lo rf en clk ready vcc vddl gnd
 .include ../circuits/top_inputs.sp
 xcore base_p base_n coll_p coll_n emit_p emit_n out_p out_n tie vcas vbias en vcc vddl gnd core
 .include ../circuits/top_outputs.sp

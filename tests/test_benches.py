@@ -316,6 +316,129 @@ def test_core_node_without_a_core_fails():
         bench.core_node([".subckt other a b", ".ends other"], "xbias.xmirror.mid")
 
 
+# Routes placed at the tie capacitors
+
+ROUTE = "ind l={lr_tie*tie_scale} f0=140e9"
+
+
+def test_routes_in_a_hierarchical_netlist():
+    lines = [
+        ".subckt mixer out tie emit vcas gnd",
+        "xt3 out tie emit gnd npn13G2 Nx=1",
+        "* tie plates",
+        "xctie0 gnd tie cap_cmim w=2.5u l=27.2u $ 100 fF",
+        "xctie1 gnd",
+        "* second plate",
+        "+ TIE cap_cmim",
+        "+ w=2.5u l=27.2u",
+        "xrtie tie vcas gnd rppd w=4u l=0.5u",
+        "ctie tie gnd 1f",
+        "xc4 vcas c4m cap_cmim w=18.2u l=18.2u",
+        ".ends mixer",
+        ".subckt core out tie emit vcas gnd",
+        "xmix out tie emit vcas gnd mixer",
+        "xcd tie_b gnd cap_cmim w=1u l=1u",
+        ".ends core",
+    ]
+    assert bench.insert_routes(lines, "tie", "lr_tie*tie_scale") == [
+        ".subckt mixer out tie emit vcas gnd",
+        "xt3 out tie emit gnd npn13G2 Nx=1",
+        "* tie plates",
+        "xctie0 gnd tie_ctie0 cap_cmim w=2.5u l=27.2u $ 100 fF",
+        f"xctie0_route tie_ctie0 tie {ROUTE}",
+        "xctie1 gnd",
+        "* second plate",
+        "+ tie_ctie1 cap_cmim",
+        "+ w=2.5u l=27.2u",
+        f"xctie1_route tie_ctie1 tie {ROUTE}",
+        "xrtie tie vcas gnd rppd w=4u l=0.5u",
+        "ctie tie gnd 1f",
+        "xc4 vcas c4m cap_cmim w=18.2u l=18.2u",
+        ".ends mixer",
+        ".subckt core out tie emit vcas gnd",
+        "xmix out tie emit vcas gnd mixer",
+        "xcd tie_b gnd cap_cmim w=1u l=1u",
+        ".ends core",
+    ]
+
+
+def test_routes_in_a_flat_netlist():
+    lines = [
+        ".subckt core base_p tie vcas gnd",
+        "X3 vcas xmix_c4m cap_cmim l=18.2u w=18.2u",
+        "X27 gnd tie cap_cmim l=20u w=20u",
+        "X28 tie gnd CAP_CMIM l = 20u w = 20u",
+        "X29 tie gnd xbias_ref gnd npn13g2 nx=1",
+        ".ends core",
+    ]
+    assert bench.insert_routes(lines, "tie", "lr_tie*tie_scale") == [
+        ".subckt core base_p tie vcas gnd",
+        "X3 vcas xmix_c4m cap_cmim l=18.2u w=18.2u",
+        "X27 gnd tie_27 cap_cmim l=20u w=20u",
+        f"x27_route tie_27 tie {ROUTE}",
+        "X28 tie_28 gnd CAP_CMIM l = 20u w = 20u",
+        f"x28_route tie_28 tie {ROUTE}",
+        "X29 tie gnd xbias_ref gnd npn13g2 nx=1",
+        ".ends core",
+    ]
+
+
+def test_routes_at_the_top_level_and_with_another_value():
+    lines = ["xc1 a b cap_cmim w=1u l=1u", "xc2 b 0 cap_cmim w=1u l=1u"]
+    assert bench.insert_routes(lines, "b", "7p") == [
+        "xc1 a b_c1 cap_cmim w=1u l=1u", "xc1_route b_c1 b ind l={7p} f0=140e9",
+        "xc2 b_c2 0 cap_cmim w=1u l=1u", "xc2_route b_c2 b ind l={7p} f0=140e9"]
+
+
+def test_routes_without_a_capacitor_on_the_net_fail():
+    lines = [".subckt core tie vcas gnd", "xrtie tie vcas gnd rppd w=4u l=0.5u", "ctie tie gnd 600f",
+             "xc4 vcas gnd cap_cmim w=18.2u l=18.2u", ".ends core"]
+    with pytest.raises(bench.BenchError, match="no cap_cmim instance has a terminal on net tie"):
+        bench.insert_routes(lines, "tie", "lr_tie")
+
+
+def test_routes_at_a_capacitor_with_both_terminals_on_the_net_fail():
+    lines = [".subckt core tie gnd", "xctie0 gnd tie cap_cmim w=1u l=1u", "xctie1 tie", "+ tie cap_cmim w=1u l=1u",
+             ".ends core"]
+    with pytest.raises(bench.BenchError, match="xctie1 has both terminals on tie"):
+        bench.insert_routes(lines, "tie", "lr_tie")
+
+
+def test_a_route_node_already_in_the_netlist_fails():
+    lines = ["xctie0 gnd tie cap_cmim w=1u l=1u", "r1 tie_ctie0 0 1k"]
+    with pytest.raises(bench.BenchError, match="already in the netlist"):
+        bench.insert_routes(lines, "tie", "lr_tie")
+
+
+def test_the_deck_includes_the_routed_cells(tmp_path, monkeypatch):
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches" / "probe.sp").write_text("probe: a test deck\nr1 tie 0 1k\n.control\nop\n.endc\n.end\n")
+    cells = tmp_path / "cells.spice"
+    cells.write_text(".subckt core tie gnd\nxctie0 gnd tie cap_cmim w=1u l=1u\n.ends core\n")
+    monkeypatch.setattr(bench, "ROOT", tmp_path)
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(cells))
+    deck = bench.Deck("probe", tmp_path)
+    routed = tmp_path / bench.ROUTED_NETLIST
+    assert f"xctie0_route tie_ctie0 tie {ROUTE}" in routed.read_text().splitlines()
+    text = deck.text({"pif": -20.0})
+    assert f'.include "{routed}"' in text and f'.include "{cells}"' not in text
+    assert ".param tie_scale=1\n" in text
+    assert ".param tie_scale=2\n" in deck.text({"tie_scale": 2})
+
+
+def test_a_deck_on_cells_without_the_tie_capacitors_fails(tmp_path, monkeypatch):
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches" / "probe.sp").write_text("probe: a test deck\nr1 tie 0 1k\n.end\n")
+    cells = tmp_path / "cells.spice"
+    cells.write_text(".subckt core tie gnd\nctie tie gnd 600f\n.ends core\n")
+    monkeypatch.setattr(bench, "ROOT", tmp_path)
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(cells))
+    with pytest.raises(bench.BenchError, match="net tie"):
+        bench.Deck("probe", tmp_path)
+
+
 # Tie swing and forward base-collector voltage
 
 def steady_wave(base_p, base_n, coll_p, coll_n, tie_amplitude):

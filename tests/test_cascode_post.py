@@ -18,16 +18,16 @@ spec.loader.exec_module(post)
 FREQ = np.logspace(9, math.log10(400e9), 521)
 
 
-def write(path, emit, line, emit40=None, line40=None):
+def write(path, emit, line, emit2=None, line2=None):
     """A wrdata file as the deck writes it, from complex impedances on FREQ.
 
     The doubled route moves by default only the top point of the emitter curve, clear of every figure.
     """
-    if emit40 is None:
-        emit40 = np.array(emit, dtype=complex)
-        emit40[-1] += 1e-3j
-    line40 = line if line40 is None else line40
-    columns = [FREQ, emit.real, emit.imag, line.real, line.imag, emit40.real, emit40.imag, line40.real, line40.imag]
+    if emit2 is None:
+        emit2 = np.array(emit, dtype=complex)
+        emit2[-1] += 1e-3j
+    line2 = line if line2 is None else line2
+    columns = [FREQ, emit.real, emit.imag, line.real, line.imag, emit2.real, emit2.imag, line2.real, line2.imag]
     rows = [" ".join(post.COLUMNS)] + [" ".join(f"{value:.10e}" for value in row) for row in zip(*columns)]
     path.write_text("\n".join(rows) + "\n")
     return path
@@ -63,7 +63,7 @@ def test_lc_resonance_through_the_script(tmp_path, capsys):
     assert code == 0, err
     values = figures(out)
     assert values["margin_ohm"] == pytest.approx(7.0, abs=1e-9)
-    assert values["margin_40ph_ohm"] == pytest.approx(7.0, abs=1e-9)
+    assert values["margin_double_ohm"] == pytest.approx(7.0, abs=1e-9)
     assert values["emit_re_min_ohm"] == pytest.approx(3.0, abs=1e-9)
     resonance = 1 / (2 * math.pi * math.sqrt(inductance * capacitance)) / 1e9
     found = [float(ghz) for ghz in re.findall(r"crosses zero at (\S+) GHz", out)]
@@ -90,7 +90,7 @@ def test_no_crossing_gives_no_margin(tmp_path, capsys):
     code, out, err = run(write(tmp_path / "z.txt", emit, line), capsys)
     assert code == 0, err
     values = figures(out)
-    assert "margin_ohm" not in values and "margin_40ph_ohm" not in values
+    assert "margin_ohm" not in values and "margin_double_ohm" not in values
     assert "never crosses zero" in out and "cannot decide" in out
     assert values["emit_re_min_ohm"] == pytest.approx(6.0)
 
@@ -98,13 +98,13 @@ def test_no_crossing_gives_no_margin(tmp_path, capsys):
 def test_lowest_emitter_resistance_and_its_frequency(tmp_path, capsys):
     emit = 8.0 - 10.0 * np.exp(-((FREQ - 130e9) / 20e9) ** 2) + 1j * 5.0
     line = 5.0 - 1j * 5.0 * FREQ / 200e9
-    code, out, err = run(write(tmp_path / "z.txt", emit, line, emit40=emit - 1.0), capsys)
+    code, out, err = run(write(tmp_path / "z.txt", emit, line, emit2=emit - 1.0), capsys)
     assert code == 0, err
     values = figures(out)
     index = int(np.argmin(emit.real))
     assert values["emit_re_min_ohm"] == pytest.approx(emit.real[index], abs=1e-4)
     assert values["emit_re_min_ghz"] == pytest.approx(FREQ[index] / 1e9, abs=1e-3)
-    assert values["emit_re_min_40ph_ohm"] == pytest.approx(emit.real[index] - 1.0, abs=1e-4)
+    assert values["emit_re_min_double_ohm"] == pytest.approx(emit.real[index] - 1.0, abs=1e-4)
     assert values["emit_re_min_ohm"] < 0
 
 
@@ -152,7 +152,7 @@ def test_identical_routes_fail(tmp_path, capsys):
     omega = 2 * math.pi * FREQ
     emit = 3.0 + 1j * omega * 40e-12
     line = 4.0 + 1 / (1j * omega * 40e-15)
-    code, out, err = run(write(tmp_path / "z.txt", emit, line, emit40=emit, line40=line), capsys)
+    code, out, err = run(write(tmp_path / "z.txt", emit, line, emit2=emit, line2=line), capsys)
     assert code != 0
     assert "never changed" in err and "=" not in out
 
@@ -161,9 +161,9 @@ def test_a_change_in_the_line_curve_alone_counts(tmp_path, capsys):
     omega = 2 * math.pi * FREQ
     emit = 3.0 + 1j * omega * 40e-12
     line = 4.0 + 1 / (1j * omega * 40e-15)
-    code, out, err = run(write(tmp_path / "z.txt", emit, line, emit40=emit, line40=line + 0.5), capsys)
+    code, out, err = run(write(tmp_path / "z.txt", emit, line, emit2=emit, line2=line + 0.5), capsys)
     assert code == 0, err
-    assert figures(out)["margin_40ph_ohm"] == pytest.approx(7.5, abs=1e-9)
+    assert figures(out)["margin_double_ohm"] == pytest.approx(7.5, abs=1e-9)
 
 
 def test_signoff_dir_is_the_default(tmp_path, monkeypatch, capsys):
@@ -172,3 +172,65 @@ def test_signoff_dir_is_the_default(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main(["cascode_post.py"]) == 0
     assert figures(capsys.readouterr().out)["margin_ohm"] == pytest.approx(7.0, abs=1e-9)
+
+
+# The driver's table from its two runs
+driver_spec = importlib.util.spec_from_file_location("cascode", ROOT / "benches" / "cascode.py")
+driver = importlib.util.module_from_spec(driver_spec)
+driver_spec.loader.exec_module(driver)
+
+
+def route_run(emit, line, freq=FREQ):
+    return {"frequency": freq, "emit_re": emit.real, "emit_im": emit.imag, "line_re": line.real, "line_im": line.imag}
+
+
+def test_the_runs_fill_their_own_columns(tmp_path, capsys):
+    omega = 2 * math.pi * FREQ
+    estimated = route_run(3.0 + 1j * omega * 40e-12, 4.0 + 1 / (1j * omega * 40e-15))
+    doubled = route_run(2.0 + 1j * omega * 80e-12, 5.0 + 1 / (1j * omega * 40e-15))
+    path = tmp_path / post.DATA
+    driver.write_table(path, driver.merge([("estimated", estimated), ("doubled", doubled)]))
+    data = post.read(path)
+    assert data["emit_re"] == pytest.approx(3.0) and data["emit2_re"] == pytest.approx(2.0)
+    assert data["line_re"] == pytest.approx(4.0) and data["line2_re"] == pytest.approx(5.0)
+    assert data["emit2_im"] == pytest.approx(omega * 80e-12, rel=1e-9)
+    code, out, err = run(path, capsys)
+    assert code == 0, err
+    values = figures(out)
+    assert values["margin_ohm"] == pytest.approx(7.0, abs=1e-9)
+    assert values["margin_double_ohm"] == pytest.approx(7.0, abs=1e-9)
+    assert values["emit_re_min_double_ohm"] == pytest.approx(2.0, abs=1e-9)
+
+
+def test_runs_on_other_frequencies_fail():
+    omega = 2 * math.pi * FREQ
+    emit, line = 3.0 + 1j * omega * 40e-12, 4.0 + 1 / (1j * omega * 40e-15)
+    with pytest.raises(driver.BenchError, match="other frequencies"):
+        driver.merge([("estimated", route_run(emit, line)), ("doubled", route_run(emit, line, FREQ * 1.01))])
+
+
+def test_cascode_bench_outside_signoff_fails(tmp_path):
+    environment = {"SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin:/bin"}
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "cascode.py")], cwd=tmp_path, env=environment,
+                          capture_output=True, text=True, timeout=60)
+    assert done.returncode != 0
+    assert "SIGNOFF_HEADER" in done.stderr and " = " not in done.stdout
+
+
+class SilentDeck:
+    """A deck whose ngspice run ends without writing its data."""
+
+    def __init__(self, folder):
+        self.folder, self.control, self.runs = folder, ["op"], []
+
+    def run(self, name, params, control):
+        self.runs.append((name, params, control))
+        return "no data written\n"
+
+
+def test_a_run_that_wrote_no_impedances_fails(tmp_path):
+    (tmp_path / "cascode_doubled.txt").write_text("left from an earlier run\n")
+    deck = SilentDeck(tmp_path)
+    with pytest.raises(driver.BenchError, match="cascode_doubled.txt"):
+        driver.run_route(deck, 2, "doubled")
+    assert deck.runs == [("cascode_doubled", {"tie_scale": 2}, ["set route_data = cascode_doubled.txt", "op"])]
