@@ -19,21 +19,26 @@ from tools.tones import ToneError, read_wrdata, tone_powers  # noqa: E402
 
 SMALL_DBM = DRIVE["pif"]
 
-# The compressed drive sits 0.7 dB under the input 1-dB point that the small-signal run's VCC
-# current predicts. Over the three corners that point moved about 1.25 dB per dB of current,
-# hence 25 log10. A fit nearer 1 dB of compression places the model's 1-dB point better, but
-# at ff_hot that run still drifts and is run again, which costs more CPU time than we have
-# (Recorded runs, Model fit level).
-TT_INPUT_P1DB_DBM = -7.1
-TT_SUPPLY_CURRENT = 14.95e-3
+# The compressed drive sits 0.7 dB under the input 1-dB point that the corner's VCC predicts.
+# On the core drawn with its routes, the VCC current hardly moves over the corners (13.4 to
+# 14.3 mA) while the input 1-dB point moves from -8.6 dBm at ss_cold to -4.8 dBm at ff_hot,
+# about 19 dB a volt of VCC, because vcas and with it the T1/T2 headroom follow VCC. A fit
+# nearer 1 dB of compression places the model's 1-dB point better, but at ff_hot that run
+# still drifts and is run again, which costs more CPU time than we have (Recorded runs,
+# Model fit level).
+TT_INPUT_P1DB_DBM = -7.0
+TT_VCC = 2.5
+P1DB_PER_VOLT = 19.0
 BELOW_P1DB_DB = 0.7
 
-# Where the knee is sharper than at the three corners, the predicted drive can lie far past
-# it (6.1 dB of compression at ff_cold_highv). A drive compressed by more than 1.5 dB is then
-# replaced by a bisection in dB towards -20 dBm, until one lies between 0.4 and 1.5 dB.
+# Where the prediction misses (6.1 dB of compression at ff_cold_highv with the earlier
+# predictor, or almost none), the drive is bisected in dB between -20 dBm and 4 dB above the
+# prediction until one is compressed by 0.3 to 1.5 dB. The knee is sharp: at ff_hot the gain
+# falls 0.8 dB at -5 dBm of IF and 4.4 dB at -2 dBm.
 MOST_COMPRESSION_DB = 1.5
-LEAST_COMPRESSION_DB = 0.4
-SEARCH_STEPS = 3
+LEAST_COMPRESSION_DB = 0.3
+REACH_DB = 4.0
+SEARCH_STEPS = 4
 
 MODEL_STEP = "0.1p"
 MODEL_SETTLE = 0.25e-9
@@ -98,25 +103,24 @@ def model_oip3(model):
     return oip3_dbm(spectrum, first, second)
 
 
-def compressed_level(small):
-    current = small["supply_current"]
-    if not current > 0:
-        raise BenchError(f"the small-signal run draws {current * 1e3:.3f} mA from VCC")
-    return round(TT_INPUT_P1DB_DBM - BELOW_P1DB_DB + 25 * math.log10(current / TT_SUPPLY_CURRENT), 1)
+def compressed_level(vcc):
+    if not vcc > 0:
+        raise BenchError(f"VCC of {vcc} V gives no compressed drive")
+    return round(TT_INPUT_P1DB_DBM - BELOW_P1DB_DB + P1DB_PER_VOLT * (vcc - TT_VCC), 1)
 
 
 def compressed_drive(deck, small_gain, predicted):
-    """(level, transistor drive) of the compressed point, searched for where the prediction overshoots."""
-    low, high, level, tag = SMALL_DBM, predicted, predicted, "compressed"
+    """(level, transistor drive) of the compressed point, searched for where the prediction misses."""
+    low, high, level, tag = SMALL_DBM, predicted + REACH_DB, predicted, "compressed"
     for step in range(SEARCH_STEPS + 1):
         drive = transistor_drive(deck, level, tag)
         compression = small_gain - drive[0]["cg_db"]
-        if compression <= MOST_COMPRESSION_DB and (step == 0 or compression >= LEAST_COMPRESSION_DB):
+        if LEAST_COMPRESSION_DB <= compression <= MOST_COMPRESSION_DB:
             return level, drive
         print(f"# compressed drive at {level:.1f} dBm is compressed by {compression:.2f} dB")
         low, high = (low, level) if compression > MOST_COMPRESSION_DB else (level, high)
         level, tag = round((low + high) / 2, 1), f"compressed_{step + 1}"
-    raise BenchError(f"no drive between {SMALL_DBM:.1f} and {predicted:.1f} dBm is compressed by "
+    raise BenchError(f"no drive between {SMALL_DBM:.1f} and {predicted + REACH_DB:.1f} dBm is compressed by "
                      f"{LEAST_COMPRESSION_DB} to {MOST_COMPRESSION_DB} dB after {SEARCH_STEPS} steps")
 
 
@@ -124,7 +128,7 @@ def run(folder):
     deck = steady.Deck("conv", folder, "0.1p")
     measured = {SMALL_DBM: transistor_drive(deck, SMALL_DBM, "small")}
     compressed_dbm, measured_compressed = compressed_drive(deck, measured[SMALL_DBM][0]["cg_db"],
-                                                           compressed_level(measured[SMALL_DBM][1]))
+                                                           compressed_level(bench.supplies()["vdd"]))
     measured[compressed_dbm] = measured_compressed
     # A third drive, halfway in dB, is kept out of the fit. At the two fitted
     # drives the model meets the transistors by construction, so only this one
