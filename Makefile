@@ -21,9 +21,14 @@ bench: rtl model
 pytest:
 	python3 -m pytest -q tests
 
+# The open items are printed after the verdicts, whether or not the runs pass,
+# and the target keeps the status of the first run that failed.
 signoff: rtl gds model
-	$(SIGNOFF) run signoff/core.toml
-	$(SIGNOFF) run $(CONFIG)
+	status=0; \
+	$(SIGNOFF) run signoff/core.toml && $(SIGNOFF) run $(CONFIG) || status=$$?; \
+	echo "Open items (signoff/pending):"; \
+	cat signoff/pending || { [ $$status -ne 0 ] || status=1; }; \
+	exit $$status
 
 test: pytest signoff plots
 
