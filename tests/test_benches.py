@@ -648,10 +648,18 @@ def drives_with_gain(monkeypatch, gain_at):
     return levels
 
 
-def test_the_predicted_drive_is_kept_where_it_compresses_little(monkeypatch):
-    levels = drives_with_gain(monkeypatch, lambda level: 8.0 - 0.2)
+def test_the_predicted_drive_is_kept_inside_the_band(monkeypatch):
+    levels = drives_with_gain(monkeypatch, lambda level: 8.0 - 0.5)
     level, drive = model.compressed_drive(None, 8.0, -7.8)
     assert level == -7.8 and levels == [(-7.8, "compressed")]
+
+
+def test_a_drive_that_hardly_compresses_is_raised(monkeypatch):
+    # No compression below -6 dBm, 0.5 dB a dB above it
+    levels = drives_with_gain(monkeypatch, lambda level: 8.0 - max(0.0, level + 6.0) * 0.5)
+    level, drive = model.compressed_drive(None, 8.0, -7.8)
+    assert levels == [(-7.8, "compressed"), (-5.8, "compressed_1"), (-4.8, "compressed_2")]
+    assert 8.0 - drive[0]["cg_db"] == pytest.approx(0.6)
 
 
 def test_an_overshot_drive_is_replaced_by_a_bisection(monkeypatch):
@@ -665,5 +673,5 @@ def test_an_overshot_drive_is_replaced_by_a_bisection(monkeypatch):
 
 def test_no_drive_in_the_band_fails(monkeypatch):
     drives_with_gain(monkeypatch, lambda level: 10.0 if level < -9.0 else 0.0)
-    with pytest.raises(model.BenchError, match="after 3 steps"):
+    with pytest.raises(model.BenchError, match="after 4 steps"):
         model.compressed_drive(None, 10.0, -3.6)

@@ -214,34 +214,6 @@ def test_compressed_drive_follows_the_supply():
         bench.compressed_level(0.0)
 
 
-def compressing_transistors(bench, monkeypatch, knee_dbm):
-    """transistor_drive replaced by a soft knee of 8 dB small-signal gain; returns the drives asked for."""
-    asked = []
-
-    def drive(deck, pif, tag):
-        asked.append(pif)
-        return {"cg_db": 8.0 - 10 * math.log10(1 + 10 ** ((pif - knee_dbm) / 10))}, {}
-
-    monkeypatch.setattr(bench, "transistor_drive", drive)
-    return asked
-
-
-@pytest.mark.parametrize("knee_dbm, moved", [(-14.0, -1), (-1.0, 0), (5.0, 1)])
-def test_the_search_lands_in_the_band_when_the_prediction_misses(monkeypatch, knee_dbm, moved):
-    bench = load_bench()
-    asked = compressing_transistors(bench, monkeypatch, knee_dbm)
-    level, drive = bench.compressed_drive(None, 8.0, -7.7)
-    assert bench.LEAST_COMPRESSION_DB <= 8.0 - drive[0]["cg_db"] <= bench.MOST_COMPRESSION_DB
-    assert asked[0] == -7.7 and asked[-1] == level
-    assert (level > -7.7) - (level < -7.7) == moved
-
-
-def test_a_drive_that_never_compresses_fails(monkeypatch):
-    bench = load_bench()
-    compressing_transistors(bench, monkeypatch, 30.0)
-    with pytest.raises(bench.BenchError, match="compressed by"):
-        bench.compressed_drive(None, 8.0, -7.7)
-
 
 @pytest.mark.parametrize("model", [{-20.0: 8.1, -14.0: 7.9, -8.0: 7.3}, {-20.0: 8.1, -14.0: 8.3, -8.0: 7.3}])
 def test_largest_error_takes_the_worst_drive_of_either_sign(model):
