@@ -81,9 +81,9 @@ RULE = {1: (0.36, 0.36, 1.0), 2: (0.3, 0.6, 2.0), 3: (0.3, 0.6, 2.0), 4: (0.3, 0
         6: (0.0, 0.0, 15.0)}
 
 # Average collector current of one T unit at the output 1-dB point of compress at ff_hot: the VCC
-# current there (22 mA at -4.8 dBm of IF) less the bias branches, over the 32 T1/T2 units. The
-# sweep's last point, 3 dB further into compression, draws 0.93 mA a unit.
-UNIT_MA = 0.66
+# current there (23 mA at -4.9 dBm of IF) less 0.8 mA of bias branches, over the 32 T1/T2 units.
+# The sweep's last point, 3 dB further into compression, draws 0.94 mA a unit.
+UNIT_MA = 0.69
 
 # Supply widths are set for 0.6 mA a unit at the rule's current per width
 GROUND_ROW, GROUND_STRAP = 1.2, 2.6
