@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was reviewed twice before the first cut was built, by reading and arithmetic only. The first review gave R1 to R11, the second gave S1 to S3. The first cut was then reviewed from its netlists and waveforms (C1 to C6), the plan for the drawn core, the model and CI time from the landed project (D1 to D5), and the drawn core and its benches from a signed-off CI run and runs outside CI (E1 to E9). The tables keep each failing case, what was done about it in the design, and the bench or run that now covers it. Figures quoted here name their runs, which are listed in *Recorded runs* or are the CI run that the README quotes.
+The plan was reviewed twice before the first cut was built, by reading and arithmetic only. The first review gave R1 to R11, the second gave S1 to S3. The first cut was then reviewed from its netlists and waveforms (C1 to C6), the plan for the drawn core, the model and CI time from the landed project (D1 to D5), the drawn core and its benches from a signed-off CI run and runs outside CI (E1 to E14), and the three steps that make the drawn core true at 140 GHz before they started (Q1 to Q5). The findings of that review that this step does not close (E3 to E5, E7, E10, E12 and E13) are open and come in the next two steps. The tables keep each failing case, what was done about it in the design, and the bench or run that now covers it. Figures quoted here name their runs, which are listed in *Recorded runs* or are the CI run that the README quotes.
 
 .. list-table::
    :header-rows: 1
@@ -168,7 +168,7 @@ Review of the plan for the drawn core
 Review of the drawn core
 ------------------------
 
-E1 to E7 concern the drawing and its benches at 140 GHz (route inductance, pin placement, supply network, balun imbalance, headroom, current density and the IF match at every corner) and are open. The two below concern the benches alone.
+E1, E2 and E6 concern the drawing at 140 GHz and E14, found after these findings were read, how the port blocks meet it. They are closed by the redrawn core and its routes. E3 (supply network), E4 (balun imbalance), E5 (headroom) and E7 (the ports at every corner) are open and come in the next two steps of the plan. E8 and E9 concern the benches alone, and E11 the CI log.
 
 .. list-table::
    :header-rows: 1
@@ -179,6 +179,21 @@ E1 to E7 concern the drawing and its benches at 140 GHz (route inductance, pin p
      - Severity
      - Fix, or reason for none
      - Covered by
+   * - E1
+     - The drawn tie undid C1. The T3/T4 bases reached their 600 fF capacitor over 60 to 85 um of thin Metal2, about 40 pH, which is 35 ohm at 140 GHz against the capacitor's 1.9 ohm. The extraction carries no inductance, so the 20 pH and 40 pH cascode rows read the same minimum and neither exercised the route.
+     - serious
+     - The tie is held by seven cap_cmim plates (590 fF in all) drawn right over the T3/T4 array, each between two out column lines and above the bases of the columns it serves, with its ground on a TopMetal2 plane. Each base reaches its plate over 2.2 um of Metal1 and a via stack, 1.3 pH by the route formula, and the route lumped for each plate of four bases is 0.34 pH. The bench module inserts that route between every tie plate and the tie in the extracted netlist. xrtie (50 ohm) joins the tie to vcas, so the mirror's cascode stays off the LO ripple. The tie swings 0.068 V peak to peak at tt, against 0.081 V before.
+     - the cascode rows on the inserted route and on its double, the kick row (ringing -51.2 dB or less at every corner), tie_swing_v printed by conv, the route report in *Recorded runs*
+   * - E2
+     - The two pins of each differential pair left the core about 50 um apart, so the port blocks met leads of 20 to 25 um, about 20 pH, tuned without them.
+     - serious
+     - Every pair (base, coll, emit, out) leaves side by side on the axis, 10 um apart, on mirror-image leads 1 um long. layout/core.py estimates every RF route it draws from its length, width and height by the air-filled microstrip formula of Hammerstad and Jensen, lumped by each stretch's share of the pin current, and writes circuits/routes.sp (base 7.0, coll 8.4, emit 7.8, out 8.4 pH a leg). The top places those inductors between the core's pins and the port blocks. The bias row, its channel and the capacitors moved right of the arrays, so only vbias, mid and gnd cross between the pairs and the interstage lines are 8.4 um long.
+     - conv, compress, sweep, ports and every other bench with the routes in, the test that circuits/routes.sp equals the drawing's, the route report in *Recorded runs*
+   * - E6
+     - Each unit's collector left one end of the kit cell's 0.24 um Metal1 bar, 2 mA/um at tt against the rule's 0.36 mA for that width.
+     - serious (lifetime)
+     - The collector bar is strapped on Metal2 back to the collector's via stack, so each end carries half. The column lines grow 0.35 um a unit, the crossover jumpers are 3 um wide and the leads 3 um. The layout script prints each RF net's worst line against the current rule of the SG13G2 Process Specification (section 2.15) at the output 1-dB point of compress at ff_hot, 0.69 mA a unit: 99 % on the column lines, 96 % on the collector bar.
+     - the layout script's report, the current-density table in *Recorded runs*
    * - E8
      - The benches had not run where the ranges cross at the cold end with high supply. At ff_cold_highv (ff, bcs, 2.6 V, -40 C, VDDL 1.32 V) the wake run stopped with 'timestep too small' and compress voided its -8 dBm point. The stalled device is x66 of the extracted core, a unit of the mirror's reference pair, not a T unit. It sat deep in saturation while the fast charge drove vbias and vcas was still rising, which tt passes through too, and the step that failed was the one cut to land on a CLK corner. The -8 dBm point drifted because vcas still rises by about 45 mV with a 0.8 ns time constant once the LO is on.
      - margin (bench)
@@ -189,3 +204,49 @@ E1 to E7 concern the drawing and its benches at 140 GHz (route inductance, pin p
      - serious (robustness)
      - The model line names the image without a folder, and every bench driver copies build/rtl/wake_timer.vvp into its run folder. The shared run function fails at once, before ngspice starts, if the image is missing, and stops ngspice at the first of either warning with a message that names the timer. pdn became a command bench for this, and loop and cascode include no timer.
      - tests/test_capital_path.py (conv from a copy under a folder with capitals, and the same without the image), the test of the warning watch in tests/test_benches.py, and the wake bench in CI, where READY must rise in both bursts
+   * - E11
+     - signoff prints only rows keyed NAME:CHECK, so the CI log named the stretch row remix but not the project's own open items in signoff/pending.
+     - serious (honesty)
+     - ``make test`` prints signoff/pending after both sign-off runs, whether they pass or fail, and keeps the status of the first that failed. A missing pending file fails the target.
+     - the CI log
+   * - E14
+     - Measured by hand on the core of 12a2398 at tt with 20 pH in series with each out pin, the gain fell from 8.10 dB to -3.35 dB, because the leads more than doubled the 35 pH loop that resonates the T3/T4 collectors. 20 pH at each base pin gave 6.92 dB and 21.6 mW, and both together -3.97 dB.
+     - serious
+     - The out leads are the start of the balun's primary: the balun takes its primary as 30 pH less both leads (lr_out each), so the loop stays 30 pH whatever the drawing gives. The LO splitter was retuned with the base leads in (42 fF arms, 14 pH shunt), the secondary went to 18 pH and the centre tap to 1.5 pF. At tt the gain is 7.75 dB and the LO, IF and RF ports read -16.2, -10.6 and -18.4 dB.
+     - conv, compress and ports with the routes in (CI run quoted in the README), the retuning runs in *Recorded runs*
+
+
+Review of the next three steps
+------------------------------
+
+The three steps that make the drawn core true at 140 GHz were reviewed before they started. This step answers Q2, Q4 and Q5 and keeps to Q1. Q3 belongs to the headroom step.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - Q1
+     - The CPU budget was stated on the faster machine, so each step passing within 200 CPU minutes on its own would leave none for the I/Q pair.
+     - serious
+     - The three steps together add no net CPU time over the first stage's run on the same machine. The kick bench costs about 1.5 CPU minutes at three corners and is paid for by the shorter interstage and the lighter benches of the redrawn core.
+     - CPU and wall time of this run and of 12a2398 on the same machine, in the README and *Recorded runs*
+   * - Q2
+     - A pending row would turn a met locked row into SIGNOFF OPEN, so lo_leak at ff_hot could be lost to the routes without CI failing.
+     - serious
+     - Every locked row is met with the routes in, and signoff/pending holds only rows of our own (remix, which is a stretch row, and port_match). The worst LO-leakage sample is -27.6 dBm, inside the -27 dBm that we aimed at.
+     - SIGNOFF PASS on both configurations in the CI run quoted in the README
+   * - Q4
+     - Tie capacitors at the base rows put the short paths inside the drawn cell, which extracts capacitance only, so neither the fix nor the check would reach a bench.
+     - serious
+     - The bench module inserts the generated tie route between each tie plate and the tie in the netlist that signoff hands every command bench (tests/test_benches.py shows it on a hierarchical and a flat netlist, and fails when no capacitor is on the net). The cascode rows run on that route and on its double, and the kick bench is in this step.
+     - cascode and kick rows at every corner
+   * - Q5
+     - Later steps could undo this step's drawing and tuning, and 16 or 32 units a device had no criterion.
+     - serious
+     - 16 units were kept from 20-sample runs at ff_hot with the routes in (*Recorded runs*, Unit count). The floor plan leaves room off the RF paths for a larger VCC decoupling and a cascode reference (beside the bias row, under the capacitor column), a common-mode trap at the out pins (either side of the out leads) and a trim DAC beside the IF-side bias (under T1/T2, either side of the base leads). circuits/routes.sp is regenerated with the layout by ``make gds``.
+     - the route test, the unit-count runs

@@ -1,18 +1,18 @@
 # D-band upconverter macro
 
-This is a hard macro for a 130 to 150 GHz backhaul transmitter on IHP SG13G2. It upconverts a 2 GHz differential IF to 138 GHz with a 140 GHz LO, using a balanced double-mixing cascode of npn13G2 HBTs. The IF and the LO both drive the bases of the common-emitter pair T1/T2, and the common-base pair T3/T4 mixes what it receives at its emitters a second time. The LO arrives at both bases in phase and the IF in antiphase, so the wanted product is differential at the collectors and the LO is common mode there. An output balun turns the differential RF into a single-ended 50 ohm port. Its centre tap returns the common-mode LO through a series resonance, so the LO stays off the secondary. The macro powers down between TDD bursts, and a wake-up timer raises READY a fixed number of clock cycles after EN.
+This is a hard macro for a 130 to 150 GHz backhaul transmitter on IHP SG13G2. It upconverts a 2 GHz differential IF to 138 GHz with a 140 GHz LO, using a balanced double-mixing cascode of npn13G2 HBTs. The IF and the LO both drive the bases of the common-emitter pair T1/T2, and the common-base pair T3/T4 mixes what it receives at its emitters a second time. The LO arrives at both bases in phase and the IF in antiphase, so the wanted product is differential at the collectors and the LO is common mode there. An output balun turns the differential RF into a single-ended 50 ohm port. Its centre tap returns the common-mode LO to ground through a large capacitor, so the LO stays off the secondary. The macro powers down between TDD bursts, and a wake-up timer raises READY a fixed number of clock cycles after EN.
 
 ```
-              if_port                     core (drawn)                                   output_balun
-IFP o--||--+--RM--L--+--L--o base_p  T1 coll_p --line-- emit_p T3 out_p --+
-IFN o--||--+--RM--L--+--L--o base_n  T2 coll_n --line-- emit_n T4 out_n --+== balun == C == o RF
-           vbias     C               T3/T4 bases tied, 600 fF at the tie        centre tap: 444 fF to GND,
-LO  o--C--+--C--o base_p             tie --20 pH route-- vcas, C4 + 20 ohm       200 pH feed from VCC
-          L  +--C--o base_n          lo_splitter: C-L-C high-pass, last C split per base
+              if_port                          core (drawn, every pin pair on its axis)                        output_balun
+IFP o--||--+--RM--L--+--L--+--Lb--o base_p  T1 coll_p --Lc--line--Le-- emit_p T3 out_p --Lo--+
+IFN o--||--+--RM--L--+--L--+--Lb--o base_n  T2 coll_n --Lc--line--Le-- emit_n T4 out_n --Lo--+== balun == C == o RF
+           vbias     C     |                T3/T4 bases tied by 7 plates over the array          centre tap: 1.5 pF to GND,
+LO  o--C--+--C-------------+ (to p and n)   tie --50 ohm-- vcas, C4 + 20 ohm                     200 pH feed from VCC
+          L                                 Lb, Lc, Le, Lo: the drawn routes, circuits/routes.sp
 EN, CLK o--> wake_timer --> READY    EN --> level shifter --> bias switches and clamps (VCC domain)
 ```
 
-The core (T1 to T4, both biases, the power-down switches and the supply decoupling) is drawn by `layout/core.py` and simulated from its extracted netlist. The IF port, the LO splitter and the output balun stay schematic blocks, and every inductor, line and transformer, the tie's 20 pH route included, is a lumped model with a Q of 15 outside the drawn core.
+The core (T1 to T4, both biases, the power-down switches and the supply decoupling) is drawn by `layout/core.py`, which reads every device's size and nets from the circuit files, and is simulated from its extracted netlist. The extraction gives capacitance only, so the script also estimates the inductance of every RF route it draws and writes it to `circuits/routes.sp`. The top places those routes as inductors between the core's pins and the port blocks, and the bench module inserts the route from the T3/T4 bases to each of their tie plates into the extracted netlist that signoff hands every bench. The IF port, the LO splitter and the output balun stay schematic blocks, and every inductor, line and transformer is a lumped model with a Q of 15 outside the drawn core. The out leads are the first part of the balun's primary.
 
 ![Drawn core](doc/core_layout.png)
 
@@ -34,41 +34,42 @@ The [datasheet](doc/datasheet.md) gives the operating conditions, the port match
 
 ## Results
 
-Every figure below comes from one CI run, `.ci/run` of commit 1c299ff in a clean clone on this machine, which ran `signoff run` on both configurations. The core in every bench is the netlist extracted from its drawn layout (capacitance only), and the port blocks are schematic with their lumped passives at a Q of 15. The bias loop's margin stays on the schematic, and the model's rows are figures of the fitted Verilog-A model, as the table says. signoff's own table marks every row of `signoff/upconverter.toml` "on the schematic", because that configuration is of kind models, but the cells.spice of each run holds the extracted core. Runs made outside CI are in [Recorded runs](doc/runs.md).
+Every figure below comes from one CI run, `.ci/run` of commit d8826a4 in a clean clone with an empty HOME on this machine, which ran `signoff run` on both configurations and ended SIGNOFF PASS on each. The core in every bench is the netlist extracted from its drawn layout (capacitance only), with the estimated routes of `circuits/routes.sp` at its pins and between its tie plates and the T3/T4 bases. The port blocks are schematic with their lumped passives at a Q of 15. The bias loop's margin stays on the schematic, and the model's rows are figures of the fitted Verilog-A model, as the table says. signoff's own table marks every row of `signoff/upconverter.toml` "on the schematic", because that configuration is of kind models, but the cells.spice of each run holds the extracted core. Runs made outside CI are in [Recorded runs](doc/runs.md).
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
-| Conversion gain at 138 GHz, IF -20 dBm, LO 4 dBm | at least 3 dB at tt, 0 dB at every corner | 8.10 dB | 7.50 dB | 8.52 dB | extracted | met |
-| Image at 142 GHz at the RF port (wanted tone at 138 GHz) | | -12.2 dBm (-11.9 dBm) | -13.1 dBm (-12.5 dBm) | -11.4 dBm (-11.5 dBm) | extracted | double sideband |
-| LO at the RF port, worst of 20 mismatch samples | at most -25 dBm | -28.2 dBm | -30.8 dBm | -25.7 dBm | extracted | met |
-| LO at the RF port, no mismatch | | -50.3 dBm | -53.4 dBm | -46.1 dBm | extracted | |
-| DC power with the LO applied | at most 60 mW at tt | 37.3 mW | 31.5 mW | 46.4 mW | extracted | met |
-| Output 1-dB compression point | at least -6 dBm | -0.38 dBm | -2.59 dBm | 1.78 dBm | extracted | met |
-| RF 3-dB band (IF 2 GHz, LO swept) | at least 20 GHz, holding 140 GHz | 121.6 to 155.4 GHz | | | extracted | met |
-| Wake-up, EN to gain within 1 dB | at most 20 ns at ss_cold | 5.50 ns | 6.25 ns | 4.75 ns | extracted | met |
-| READY after the gain settled, EN just before a CLK edge | at least 0 ns | 4.67 ns | 3.95 ns | 5.40 ns | extracted | met |
+| Conversion gain at 138 GHz, IF -20 dBm, LO 4 dBm | at least 3 dB at tt, 0 dB at every corner | 7.75 dB | 7.05 dB | 7.99 dB | extracted | met |
+| Image at 142 GHz at the RF port (wanted tone at 138 GHz) | | -12.7 dBm (-12.2 dBm) | -13.7 dBm (-12.9 dBm) | -11.9 dBm (-12.0 dBm) | extracted | double sideband |
+| LO at the RF port, worst of 20 mismatch samples | at most -25 dBm | -28.0 dBm | -28.9 dBm | -27.6 dBm | extracted | met |
+| LO at the RF port, no mismatch | | -62.7 dBm | -59.9 dBm | -53.4 dBm | extracted | |
+| DC power with the LO applied | at most 60 mW at tt | 37.2 mW | 32.9 mW | 41.1 mW | extracted | met |
+| Output 1-dB compression point | at least -6 dBm | -0.35 dBm | -2.61 dBm | 2.13 dBm | extracted | met |
+| RF 3-dB band (IF 2 GHz, LO swept) | at least 20 GHz, holding 140 GHz | 127.3 to 152.1 GHz | | | extracted | met |
+| Wake-up, EN to gain within 1 dB | at most 20 ns at ss_cold | 5.00 ns | 5.75 ns | 4.50 ns | extracted | met |
+| READY after the gain settled, EN just before a CLK edge | at least 0 ns | 5.17 ns | 4.45 ns | 5.65 ns | extracted | met |
 | EN to READY, EN just after a CLK edge (project row) | at most 20 ns | 15.05 ns | 15.08 ns | 15.03 ns | extracted | met |
-| Power-down current at 85 C, clock stopped, LO and IF on | at most 2 uA | 0.015 uA | 0.019 uA | 0.011 uA | extracted | met |
-| Largest T1/T2 and reference VCE, wake-up | at most 1.6 V | 1.12 V | 0.99 V | 1.26 V | extracted | met |
-| Largest T1/T2 and reference VCE, IF drive sweep | at most 1.6 V | 1.28 V | 1.10 V | 1.49 V | extracted | met |
+| Power-down current at 85 C, clock stopped, LO and IF on | at most 2 uA | 0.038 uA | 0.052 uA | 0.029 uA | extracted | met |
+| Largest T1/T2 and reference VCE, wake-up | at most 1.6 V | 1.04 V | 0.94 V | 1.15 V | extracted | met |
+| Largest T1/T2 and reference VCE, IF drive sweep | at most 1.6 V | 1.20 V | 1.04 V | 1.38 V | extracted | met |
 | Bias loop phase margin | at least 45 deg | 70.2 deg | 66.8 deg | 73.5 deg | schematic (the loop opens inside the core) | met |
-| Model gain less the transistors', largest of three drives | at most 1 dB | 0.082 dB | 0.091 dB | 0.124 dB | model against extracted | met |
-| OIP3, 100 MHz tone spacing (stretch) | at least 4 dBm | 10.2 dBm | 7.7 dBm | 12.8 dBm | model | met, stretch |
-| Model output 1-dB compression point (project row) | at least -6 dBm at tt | 0.35 dBm | | | model | met |
-| Remixing gain over the IF-trapped copy (stretch) | at least 4 dB | 1.34 dB | | | extracted | missed, stretch |
-| IF, LO and RF port reflection (project rows) | at most -10 dB | -10.4, -11.6, -13.3 dB | | | extracted | met |
+| Model gain less the transistors', largest of three drives | at most 1 dB | 0.030 dB | 0.059 dB | 0.031 dB | model against extracted | met |
+| OIP3, 100 MHz tone spacing (stretch) | at least 4 dBm | 10.8 dBm | 8.1 dBm | 14.7 dBm | model | met, stretch |
+| Model output 1-dB compression point (project row) | at least -6 dBm at tt | 0.99 dBm | | | model | met |
+| Remixing gain over the IF-trapped copy (stretch) | at least 4 dB | 1.12 dB | | | extracted | missed, stretch |
+| IF, LO and RF port reflection (project rows) | at most -10 dB | -10.6, -16.2, -18.4 dB | | | extracted | met |
 | Timer bench failures, reset unknowns | 0 | 0, 0 | | | RTL in Icarus | met |
 | Timer setup and hold slack at the slow corner, 5 % derate | at least 0 ns | 3.21, 0.38 ns | | | OpenROAD, routed | met |
 | Timer setup and hold slack at the fast corner, 5 % derate | at least 0 ns | 3.61, 0.13 ns | | | OpenROAD, routed | met |
 | Timer routing violations | 0 | 0 | | | OpenROAD, routed | met |
-| Smallest common-mode emitter resistance of T3/T4, 20 pH route (project row) | at least 0 ohm | 5.83 ohm | 6.41 ohm | 5.28 ohm | extracted | met |
-| The same with the route at 40 pH (project row) | at least 0 ohm | 5.83 ohm | 6.41 ohm | 5.28 ohm | extracted | met |
-| Common-mode loop resistance at series resonance, 20 pH route (project row) | at least 0 ohm | 15.9 ohm | 16.0 ohm | 15.7 ohm | extracted | met |
-| Largest vcas, power-down through wake-up (project row) | at most 1.9 V | 1.61 V | 1.59 V | 1.65 V | extracted | met |
-| Tie swing at the LO, peak to peak | | 0.081 V | 0.065 V | 0.103 V | extracted | |
-| Largest forward base-collector voltage of T1/T2 | | 0.45 V | 0.57 V | 0.34 V | extracted | |
+| Smallest common-mode emitter resistance of T3/T4, 1 to 400 GHz, tie route as estimated (project row) | at least 0 ohm | 4.52 ohm | 4.96 ohm | 4.10 ohm | extracted | met |
+| The same with the tie route doubled (project row) | at least 0 ohm | 4.57 ohm | 5.02 ohm | 4.14 ohm | extracted | met |
+| Common-mode loop resistance at series resonance (project row) | at least 0 ohm | 15.2 ohm | 15.5 ohm | 14.8 ohm | extracted | met |
+| Common-mode ringing 0.3 ns after a kick at the emitters, against the first 0.14 ns (project row) | at most -20 dB | -51.2 dB | -52.3 dB | -56.6 dB | extracted | met |
+| Largest vcas, power-down through wake-up (project row) | at most 1.9 V | 1.59 V | 1.57 V | 1.62 V | extracted | met |
+| Tie swing at the LO, peak to peak | | 0.068 V | 0.064 V | 0.065 V | extracted | |
+| Largest forward base-collector voltage of T1/T2 | | 0.41 V | 0.55 V | 0.28 V | extracted | |
 
-The gain row of the drawn core's own configuration (cg_core, at least 3 dB at tt with the core extracted) reads 8.10 dB in the same run, where DRC finds no error and LVS matches. The macro is a double-sideband upconverter, so the RF port carries the 142 GHz image about as strongly as the wanted tone. The power-down current is resolved only to a few nA ([Recorded runs](doc/runs.md)). The model meets the transistors by construction at two of its three drives, and the third, kept out of its fit, is the real test (see the datasheet).
+The gain row of the drawn core's own configuration (cg_core, at least 3 dB at tt with the core extracted) reads 7.75 dB in the same run, where DRC finds no error and LVS matches. The macro is a double-sideband upconverter, so the RF port carries the 142 GHz image about as strongly as the wanted tone. The power-down current is resolved only to a few nA ([Recorded runs](doc/runs.md)). The model meets the transistors by construction at two of its three drives, and the third, kept out of its fit, is the real test (see the datasheet). The figures of the core before it was redrawn, from the CI run of 12a2398, stand beside these in [Recorded runs](doc/runs.md) (The core redrawn for 140 GHz).
 
 ## Running it
 
@@ -84,11 +85,11 @@ The tests, which CI runs through `.ci/run`, are:
 make test
 ```
 
-`make test` runs the Python tests, then `signoff run` on both configurations, then the datasheet plots into build/plots. `signoff/core.toml` holds DRC, LVS and extraction of the drawn core, the cg_core row on the extracted core, and the drawing fault. `signoff/upconverter.toml` holds every bench at every corner with the mismatch samples, the model, the timer's bench, reset test and flow, and three planted faults. Any single bench runs at one corner with `make bench BENCH=wake CORNER=ss_cold`. `make gds` builds the core's layout into build/gds/core.gds and `make layout-png` redraws its picture. `make model` compiles the Verilog-A model, `make flow` runs the timer through OpenROAD into build/flow, and `make plots` redraws the datasheet's plots from the curves that the last signoff run wrote. `make crossings` runs the benches at the crossings of the specification's ranges, outside CI.
+`make test` runs the Python tests, then `signoff run` on both configurations, then the datasheet plots into build/plots. `signoff/core.toml` holds DRC, LVS and extraction of the drawn core, the cg_core row on the extracted core, and the drawing fault. `signoff/upconverter.toml` holds every bench at every corner with the mismatch samples, the model, the timer's bench, reset test and flow, and three planted faults. Any single bench runs at one corner with `make bench BENCH=wake CORNER=ss_cold`. `make gds` builds the core's layout into build/gds/core.gds, regenerates `circuits/routes.sp` and prints the route and current-density report, and `make layout-png` redraws its picture. `make model` compiles the Verilog-A model, `make flow` runs the timer through OpenROAD into build/flow, and `make plots` redraws the datasheet's plots from the curves that the last signoff run wrote. `make crossings` runs the benches at the crossings of the specification's ranges, outside CI.
 
-The benches are conv (conversion at the standard drive), compress, sweep, trap, ports, wake, pdn, model, loop, cascode, timer and flow. [Recorded runs](doc/runs.md) describes each, with its CPU time. Every bench that drives the macro at its ports takes its sources and loads from `benches/stimulus.sp`, and every bench driver runs ngspice through `benches/bench.py`, which stops a run at once if the timer's Icarus image does not load.
+The benches are conv (conversion at the standard drive), compress, sweep, trap, ports, wake, pdn, model, loop, cascode, kick, timer and flow. [Recorded runs](doc/runs.md) describes each, with its CPU time. Every bench that drives the macro at its ports takes its sources and loads from `benches/stimulus.sp`, and every bench driver runs ngspice through `benches/bench.py`, which stops a run at once if the timer's Icarus image does not load and places the tie routes in the extracted core before every run.
 
-The `.ci/run` of commit 1c299ff, in a clean clone with an empty HOME, took 29.9 minutes of wall time on eight cores and 165.8 CPU minutes (162.4 user and 3.4 system, from `time .ci/run`), within the 200 CPU minutes that we hold it to, so that a two-core machine finishes within two hours. signoff starts the runs in the order of the locked rows, which list the longest benches first, and runs the planted faults last. The CPU time of each bench and of earlier CI runs is in [Recorded runs](doc/runs.md).
+The `.ci/run` of commit d8826a4, in a clean clone with an empty HOME, took 14.5 minutes of wall time on eight cores and 79.7 CPU minutes (77.7 user and 2.0 system, from `time .ci/run`), within the 200 CPU minutes that we hold it to, so that a two-core machine finishes within two hours. The same run of 12a2398, before the core was redrawn, took 15.2 minutes and 85.4 CPU minutes on the same machine, so the redrawn core and its new benches add no CPU time. The machines of this kind differ: 1c299ff took 165.8 CPU minutes on another one. signoff starts the runs in the order of the locked rows, which list the longest benches first, and runs the planted faults last. The CPU time of each bench and of earlier CI runs is in [Recorded runs](doc/runs.md).
 
 The project needs these tools, all present on the team's machines:
 
@@ -105,14 +106,14 @@ The project needs these tools, all present on the team's machines:
 
 ## Open items
 
-Everything not met is listed in `signoff/pending`, which CI prints with the sign-off. Three items remain. The remixing stretch row is missed, and three recorded attempts on the interstage line showed it out of reach at these sizes. The worst LO-leakage sample at ff_hot meets its limit but not the -27 dBm that we aim at, and the next step towards it, 32 units a device for T1/T2, needs both arrays redrawn. The project's port rows hold at tt, but at the crossings with high supply at -40 C the LO match reads -9.8 dB and the RF match -7.0 dB ([Recorded runs](doc/runs.md), Crossings). The thermal presets of the steady-state benches also read about two thirds of the units' settled rise, which the drift check bounds but does not remove (the same section). The four planted faults are caught: the second LO splitter capacitor landing on the wrong base (cg_typ), the column lines of both arrays drawn one row short (LVS of the core), the output match capacitor drawn with a tenth of its side, so a hundredth of its capacitance (the model's 1-dB compression point), and the timer's second synchroniser flop loaded with a constant (the timer bench).
+Everything not met is listed in `signoff/pending`, which CI prints after the sign-off. Two items remain. The remixing stretch row is missed, and three recorded attempts on the interstage line showed it out of reach at these sizes. The project's port rows hold at tt, but on the redrawn core they have not been run at the other corners or the crossings, where the earlier core read -9.8 dB of LO match and -7.0 dB of RF match ([Recorded runs](doc/runs.md), Crossings). The worst LO-leakage sample now leaks -27.6 dBm at ff_hot, inside the -27 dBm that we aimed at. The supply network, the balun's common mode and imbalance and the headroom at the cold corner (design review findings E3, E4, E5, E7, E10, E12 and E13) come in the next steps. The thermal presets of the steady-state benches also read about two thirds of the units' settled rise, which the drift check bounds but does not remove ([Recorded runs](doc/runs.md), Crossings). The four planted faults are caught: the second LO splitter capacitor landing on the wrong base (cg_typ), the column lines of both arrays drawn one row short (LVS of the core), the output match capacitor drawn with a tenth of its side, so a hundredth of its capacitance (the model's 1-dB compression point), and the timer's second synchroniser flop loaded with a constant (the timer bench).
 
 ## Folders
 
 | Folder | Holds |
 |---|---|
-| circuits | the blocks as SPICE subcircuits, the top with its port blocks and interstage lines, the lumped passives |
-| layout | the drawn core's script and the script of its picture |
+| circuits | the blocks as SPICE subcircuits, the top with its port blocks and interstage lines, the lumped passives and the generated route inductances |
+| layout | the drawn core's script, its readers of the circuit files and of the route formula, and the script of its picture |
 | benches | the testbench decks, their drivers, the shared stimulus and the shared bench module |
 | rtl | the wake-up timer |
 | model | the Verilog-A model and its [equations](model/README.md) |

@@ -115,3 +115,27 @@ When the port blocks first moved into one include, the top placed the core befor
 ## The model's compressed drive overshot the knee at ff_cold_highv
 
 The model bench predicts its compressed drive from the small-signal VCC current. At ff_cold_highv the current is high but the knee is sharp, so the predicted -3.6 dBm lay 6.1 dB into compression, the fit at that point missed the drive kept out of it by 1.38 dB, and the point needed 5 ns of settling. A predicted drive compressed by more than 1.5 dB is now replaced by a bisection in dB towards -20 dBm, which found -7.7 dBm there, and the model then met the held-out drive within 0.20 dB. At the three sign-off corners the predicted drive compresses by 0.7 to 0.8 dB and is kept.
+
+## The routes took the gain from 8.1 dB to 1.8 dB
+
+The first redrawing put the tie plates over T3/T4, every pin pair on the axis and the bias row with its channel between the pairs, and with its routes in (9 to 10.5 pH a leg) conv at tt read 1.75 dB. The out nets carried 49 fF of wiring instead of 25 fF: a TopMetal1 ground plane over the T3/T4 array for the plates, the plates beside the out column lines and the column lines widened for the current rule. The plates' ground moved up to a TopMetal2 plane, which took the out nets to 40 fF, the leads were cut from 4 um to 1 um, and the balun's primary was counted with the leads as its start (*Recorded runs*, The core redrawn for 140 GHz).
+
+## A 58 um interstage gap cost compression
+
+With the bias row and channel between the pairs, the coll and emit pins lay 58 um apart. A 50 ohm line of that length (0.4 ps) left the output 1-dB point at ss_cold at -6.05 dBm, and only a 25 to 30 ohm line passed, which would need a strip wider than the pins' pitch. The bias row, its channel and the capacitors moved right of the arrays, and only vbias, mid and gnd now cross between the pairs. The pins are 8.4 um apart and compress at ss_cold reads -2.6 dBm.
+
+## The centre tap's resonance missed with the leads in
+
+The centre-tap capacitor (444 fF) had been set to resonate the common-mode inductance of the primary halves alone. With the out leads in the common-mode path the nominal LO at the RF port rose from -50 dBm to -40 dBm at tt. Smaller capacitors made it worse, and 1.5 pF, which leaves the tap about 0.8 ohm of reactance beside the 5 pH of the leads and halves, brought it to -62 dBm.
+
+## The redrawn core leaked -24.9 dBm from one mismatch sample
+
+With the compact floor plan the gain rose to 8.1 dB at tt and the DC power to 39 mW, and the worst of 20 samples at ff_hot leaked -24.86 dBm, over the -25 dBm limit. The LO splitter's arms went from 50 fF to 42 fF, which lowers the LO-on current, and its shunt from 13 pH to 14 pH for the LO match. The worst sample now leaks -27.6 to -28.9 dBm at the three corners, at 7.7 dB of gain. 32 units a device were also tried (*Recorded runs*, Unit count).
+
+## Capacitor and tie taps shorted to the ground lane's via stacks
+
+LVS of the redrawn core found tie shorted to gnd and then to vbias, mid to gnd and vbias to gnd, each where a tap or a lane crossed another net's via stack. The tie's Metal2 tap crossed a ground row's stack at the gnd lane, and its first Metal4 replacement met vbias. Lanes that now pass through the channel crossed the wide stack at the channel's gnd track, and a capacitor's Metal4 vbias tap crossed the gnd bridge's stack. The gnd lanes now run next to the arrays, so no tap crosses them, the gnd bridge joins the TopMetal1 straps directly, and the channel's gnd stack is as narrow as the lanes.
+
+## The model's compressed drive was not compressed at ff_hot
+
+The model bench predicted its compressed drive from the small-signal VCC current. On the redrawn core the VCC current moves only from 13.4 to 14.3 mA over the corners while the input 1-dB point moves from -8.6 dBm to -4.8 dBm, so at ff_hot the predicted -8.3 dBm was compressed by 0.002 dB and the fit failed. The drive is now predicted from VCC (19 dB a volt), and the search bisects upwards as well as downwards, between 0.3 and 1.5 dB of compression.

@@ -4,20 +4,21 @@ These are the runs made outside CI, and the runs that set the sizes before they 
 
 ## Benches
 
-The limits are the specification's, copied unchanged into `signoff/upconverter.limits.toml` and `signoff/core.limits.toml`, and `signoff/upconverter.toml` adds the benches, the cells and the project's own rows. Every bench that runs the core reaches it through its cell, so it simulates the netlist extracted from the drawn core. The benches that drive the macro at its ports (conv, compress, sweep, trap, ports, wake, pdn and the transistor runs of model) take their supplies, sources and loads from `benches/stimulus.sp`, and each gives only the time shapes of EN, CLK and the LO gate. Their drivers share `benches/bench.py`, which writes each deck on the header and cells that signoff made for the run, copies the timer's Icarus image into the run folder, and runs ngspice with its error checks. loop and cascode are plain decks without the timer. The CPU times are for one corner at tt, as each command bench prints them ("# cpu") in the CI run of commit 1c299ff, and for loop and cascode the user plus system time of a `signoff sim` run at tt of the same sources. The flow's time is from earlier runs, since it prints none.
+The limits are the specification's, copied unchanged into `signoff/upconverter.limits.toml` and `signoff/core.limits.toml`, and `signoff/upconverter.toml` adds the benches, the cells and the project's own rows. Every bench that runs the core reaches it through its cell, so it simulates the netlist extracted from the drawn core. The benches that drive the macro at its ports (conv, compress, sweep, trap, ports, wake, pdn and the transistor runs of model) take their supplies, sources and loads from `benches/stimulus.sp`, and each gives only the time shapes of EN, CLK and the LO gate. Their drivers share `benches/bench.py`, which writes each deck on the header and cells that signoff made for the run, with the tie routes of `circuits/routes.sp` inserted between the T3/T4 bases and their plates, copies the timer's Icarus image into the run folder, and runs ngspice with its error checks. loop is a plain deck and cascode and kick are command benches, all three without the timer. The CPU times are for one corner at tt, as each command bench prints them ("# cpu") in the CI run of commit d8826a4, and for loop the user plus system time of a `signoff sim` run at tt of the same sources. The flow's time is from earlier runs, since it prints none.
 
 | Bench | What it runs | Figures | CPU time |
 |---|---|---|---|
-| conv | IF -20 dBm, LO 4 dBm at 140 GHz, EN high, CLK running, thermal presets | cg_db, rf_dbm, lo_dbm, image_dbm, pdc_mw, drift_db, tie_swing_v, vbc_fwd_max_v | 50 s |
-| compress | conv's drive with the IF at -20 dBm, then from -11 dBm up in 3 dB steps until the gain falls 1 dB | op1db_dbm, vce_ce_max_v | 5.8 min |
-| sweep | ten LO frequencies from 116 to 170 GHz, tt only | bw_ghz, band_low_ghz, band_high_ghz | 10.9 min |
-| trap | conv on the macro and on a copy with a 2 GHz trap at each interstage node, tt only | remix_gain_db | 2.2 min |
-| wake | a settled run for the final gain, then operation, 9.7 ns of power-down and two bursts 2 ns apart with the timer acting, gain in 0.5 ns windows stepped by 0.25 ns | t_wake_ns, ready_margin_ns, ready_latest_ns, vce_ce_max_v, vcas_max_v | 9.8 min |
-| model | the transistors at three IF drives, the model fitted and run at the same drives, its IF sweep and a two-tone run | cg_error_db, cg_db, op1db_dbm, oip3_dbm | 3.8 min |
-| ports | conv's drive for the IF and LO reflections, then the IF off and a 138 GHz probe at the RF port | if_s11_db, lo_s11_db, rf_s22_db | 2.2 min |
-| pdn | EN falls from operation, 2 ms of power-down with the RF off, then 2.5 ns with the LO and IF on, at 85 C | idd_ua | 3.4 min |
-| loop | beta-helper loop opened at the helper base, Middlebrook double injection, idle and LO-on bias | pm_deg | 9 s |
-| cascode | common-mode impedance on both sides of the T3/T4 emitters, 20 pH and 40 pH routes, LO-on bias | emit_re_min_ohm, margin_ohm | 11 s |
+| conv | IF -20 dBm, LO 4 dBm at 140 GHz, EN high, CLK running, thermal presets | cg_db, rf_dbm, lo_dbm, image_dbm, pdc_mw, drift_db, tie_swing_v, vbc_fwd_max_v | 32 s |
+| compress | conv's drive with the IF at -20 dBm, then from -11 dBm up in 3 dB steps until the gain falls 1 dB | op1db_dbm, vce_ce_max_v | 2.1 min |
+| sweep | ten LO frequencies from 116 to 170 GHz, tt only | bw_ghz, band_low_ghz, band_high_ghz | 5.4 min |
+| trap | conv on the macro and on a copy with a 2 GHz trap at each interstage node, tt only | remix_gain_db | 1.6 min |
+| wake | a settled run for the final gain, then operation, 9.7 ns of power-down and two bursts 2 ns apart with the timer acting, gain in 0.5 ns windows stepped by 0.25 ns | t_wake_ns, ready_margin_ns, ready_latest_ns, vce_ce_max_v, vcas_max_v | 4.1 min |
+| model | the transistors at three IF drives, the model fitted and run at the same drives, its IF sweep and a two-tone run | cg_error_db, cg_db, op1db_dbm, oip3_dbm | 1.8 min |
+| ports | conv's drive for the IF and LO reflections, then the IF off and a 138 GHz probe at the RF port | if_s11_db, lo_s11_db, rf_s22_db | 54 s |
+| pdn | EN falls from operation, 2 ms of power-down with the RF off, then 2.5 ns with the LO and IF on, at 85 C | idd_ua | 1.8 min |
+| loop | beta-helper loop opened at the helper base, Middlebrook double injection, idle and LO-on bias | pm_deg | 4 s |
+| cascode | common-mode impedance on both sides of the T3/T4 emitters, with the tie routes as estimated and doubled, LO-on bias | emit_re_min_ohm, margin_ohm, emit_re_min_double_ohm | 7 s |
+| kick | LO on, IF off, a 1 ps pulse of 1 mA into each T3/T4 emitter and the same run without it, the difference of their common-mode emitter voltage | ring_decay_db, ring_early_mv | 25 s |
 | timer | the timer's self-checking bench and its reset test in Icarus, once | failures, reset_unknowns | a few seconds |
 | flow | the timer through the OpenROAD flow scripts once, with slow and fast Liberty, a 5 % derate, our own power grid and the fill placed before routing | setup and hold slack at both corners, route_violations | about 1.5 min |
 
@@ -141,6 +142,98 @@ The schematic had assumed 3 to 4 fF on each. conv at tt, each run by `signoff si
 | schematic, same sizes as the line above | 35 pH | 2.48 | -52.7 | 60 |
 
 So the drawn core costs about 4.5 dB of gain at the pre-layout sizes, almost all of it in the detuned output, and the 35 pH primary wins it back. The last line shows the schematic against the tuned macro at the same commit, and it reads low only because its out nets are now too light for the balun.
+
+## The core redrawn for 140 GHz
+
+The drawn core was redrawn so that the routes that decide the RF figures are short, and so that every bench sees their inductance. From the bottom up, the core holds the base pins, T1/T2, the coll pins, a bridge of three bias tracks, the emit pins, T3/T4 under their tie plates and the out pins. Every pin pair leaves side by side on the axis, 10 um apart, on 1 um leads. The bias row, its channel and the capacitors sit right of the arrays, and only vbias, mid and gnd cross between the pairs, on Metal2 and Metal5 under the interstage lines that the top draws between the pins. The tie is held by seven cap_cmim plates over the T3/T4 array, one between each pair of out column lines, whose top plates reach a TopMetal2 ground plane. Room is left off the RF paths for the next steps: under T1/T2 either side of the base leads (a trim DAC beside the IF-side bias), beside the out leads (a common-mode trap), and left of the bias row under the lanes (a larger VCC decoupling and a cascode reference).
+
+### Routes
+
+layout/core.py keeps every RF route it draws as the paths from its pin to each unit terminal, each carrying its share of the pin current, and lumps them as the sum of each stretch's inductance times the square of its share (mutual inductance is not counted). A stretch's inductance per length is that of an air-filled microstrip of its width at the height of its metal's bottom over the substrate (E. Hammerstad and O. Jensen, "Accurate Models for Microstrip Computer-Aided Design", IEEE MTT-S International Microwave Symposium Digest, 1980), with the heights summed from the SG13G2 Process Specification (Rev. 1.2, section 2.16). No ground plane is drawn under the routes, so the substrate is the nearest ground, which errs towards more inductance. Via stacks are not counted. The p and n legs differ by up to 0.25 pH, and circuits/routes.sp takes the larger. The report of `make gds` at commit d8826a4, for the p leg:
+
+| Route | Metal | Width (um) | Height (um) | Drawn length (um) | Inductance (pH) |
+|---|---|---|---|---|---|
+| base | Metal1 unit stubs | 0.24 | 0.64 | 22.4 | 0.05 |
+| base | Metal3 column lines | 0.30 | 2.63 | 104.4 | 2.58 |
+| base | Metal4 tracks | 0.50 | 3.66 | 37.4 | 3.52 |
+| base | Metal4 lead | 1.00 | 3.66 | 1.2 | 0.84 |
+| base | all | | | | 7.00 |
+| coll | Metal1 and Metal2 collector bars and straps | 0.24 | 0.64, 1.60 | 75.2 | 0.05 |
+| coll | Metal5 column lines, 1 to 4 units | 0.35 to 1.40 | 4.69 | 115.1 | 2.40 |
+| coll | Metal5 crossover jumper | 3.00 | 4.69 | 6.0 | 0.76 |
+| coll | TopMetal1 tracks | 1.64 | 6.03 | 43.0 | 3.87 |
+| coll | TopMetal1 lead | 3.00 | 6.03 | 1.8 | 1.01 |
+| coll | all | | | | 8.11 (n leg 8.36) |
+| emit | Metal4 column lines, 1 to 4 units | 0.35 to 1.40 | 3.66 | 118.5 | 2.37 |
+| emit | TopMetal1 tracks | 1.64 | 6.03 | 46.2 | 4.42 |
+| emit | TopMetal1 lead | 3.00 | 6.03 | 1.8 | 1.01 |
+| emit | all | | | | 7.79 (n leg 7.54) |
+| out | as coll | | | | 8.11 (n leg 8.36) |
+| tie, each plate of four bases | Metal1 base stubs | 0.24 | 0.64 | 8.8 | 0.34 |
+
+The longest path from a T3/T4 base to its tie plate is 2.2 um of Metal1 and a via stack, 1.3 pH. Each plate serves four bases in parallel (the centre plate eight), so the lumped route of a plate is 0.34 pH (0.17 pH), which the bench module inserts between each plate and the tie.
+
+### Current density
+
+The rule is the SG13G2 Process Specification's (section 2.15, 11 years at 105 C): 0.36 mA for Metal1 up to 0.36 um wide, 0.6 mA for Metal2 to Metal5 up to 0.3 um, 2 mA/um above, and 15 mA/um on TopMetal1. The currents are those of compress at ff_hot in the CI run of commit d8826a4: at the output 1-dB point (-4.9 dBm of IF) the VCC current is 23 mA, which less 0.8 mA of bias branches is 0.69 mA a T unit. The sweep's last point, 3 dB further into compression, draws 30.9 mA, 0.94 mA a unit.
+
+| Net | Worst line | Current at 0.69 mA a unit | Share of the rule |
+|---|---|---|---|
+| coll, emit, out | column line stretch of three units, 1.05 um | 2.07 mA | 99 % |
+| coll, out | collector bar of a unit, 0.24 um Metal1, each end | 0.35 mA | 96 % |
+| coll, out | crossover jumper, 3 um of Metal5, eight units | 5.5 mA | 92 % |
+| base | Metal3 column line, 0.3 um (base current taken as a hundredth) | 0.06 mA | 9 % |
+
+At the sweep's last point the same lines reach 135 % of the rule. The macro is rated at its 1-dB point, so we hold the lines to the rule there, where they meet it with little to spare. The rule holds for 105 C and ff_hot runs at 85 C.
+
+### Retuning with the routes in
+
+Each line is `signoff sim` of one bench at one corner on the extracted core, in a scratch copy of the tree.
+
+| Core and port blocks | cg at tt (dB) | OP1dB at ss_cold (dBm) | LO at RF, nominal, tt (dBm) | Other |
+|---|---|---|---|---|
+| first redrawing, routes 9 to 10.5 pH, port blocks of 12a2398 | 1.75 | | -52.6 | DC power 38.6 mW |
+| plates grounded on TopMetal2 (out nets 49 to 40 fF) | 4.77 | | -46.8 | |
+| and primary 32 pH, secondary 18 pH, arms 50 fF, interstage 30 ohm 0.4 ps | 7.20 | | -39.9 | |
+| and centre tap 1.5 pF | 7.27 | -6.20 (sign-off run) | -61.6 | LO match -11.1 dB with a 13 pH shunt |
+| and 1 um leads | 7.83 | -5.09 | -55.0 | |
+| the same with a 50 ohm interstage line of 0.4 ps, as the 58 um between the pins needs | 7.07 | -6.05 | -50.2 | |
+| compact floor plan, 50 ohm and 0.05 ps between the pins | 8.02 | -3.15 | -55.2 | LO, IF, RF match -21.4, -10.5, -16.0 dB |
+| and primary 30 pH | 8.10 | -2.77 | -65.1 | worst of 20 at ff_hot -24.86 dBm (sign-off run) |
+| and arms 42 fF | 7.54 | -2.57 | -65.3 | worst of 20 at ff_hot -28.70 dBm, LO match -10.2 dB |
+| and shunt 14 pH (kept) | 7.75 | | -62.7 | worst of 20 -27.97, -28.88, -27.65 dBm at tt, ss_cold, ff_hot, LO match -16.2 dB |
+
+### Unit count
+
+Each line is a 20-sample run of conv at ff_hot with the routes in, beside conv at tt and compress at ss_cold, on the same port blocks.
+
+| T1/T2 units a device | LO splitter arms | Worst of 20 at ff_hot (dBm) | cg at tt (dB) | OP1dB at ss_cold (dBm) |
+|---|---|---|---|---|
+| 16 | 50 fF | -24.86 | 8.10 | -2.77 |
+| 16 | 42 fF | -28.70 | 7.54 | -2.57 |
+| 32, reference resistor doubled | 50 fF | -27.75 | 6.17 | -9.44 |
+| 32, reference resistor doubled | 76 fF | | 3.41 | -13.43 |
+| 32, reference resistor doubled | 90 fF | | 1.97 | -14.20 |
+
+32 units leak 2.9 dB less than 16 on the same port blocks, but each unit then gets half the LO current, and compression at ss_cold misses the -6 dBm limit by 3.4 dB. Larger arms lower the LO swing at the doubled base capacitance further. 16 units with 42 fF arms meet both the limit and the -27 dBm that we aimed at, so we keep 16 and the arrays as drawn.
+
+### Figures at every corner
+
+CI run of commit d8826a4 (SIGNOFF PASS on both configurations), extracted core with its routes, beside the CI run of 12a2398 (whose figures equal those of 1c299ff that the README quoted). The port matches at ss_cold and ff_hot are `signoff sim` runs of ports at commit d8826a4, and were not run at those corners on 12a2398. No row holds them there yet: the IF match misses -10 dB at ss_cold and the LO match at ff_hot, which stay in signoff/pending until the ports are matched once at every corner.
+
+| Figure | tt, 12a2398 | tt | ss_cold, 12a2398 | ss_cold | ff_hot, 12a2398 | ff_hot |
+|---|---|---|---|---|---|---|
+| Conversion gain (dB) | 8.10 | 7.75 | 7.50 | 7.05 | 8.52 | 7.99 |
+| Image at 142 GHz (dBm) | -12.2 | -12.7 | -13.1 | -13.7 | -11.4 | -11.9 |
+| LO at the RF port, no mismatch (dBm) | -50.3 | -62.7 | -53.4 | -59.9 | -46.1 | -53.4 |
+| LO at the RF port, worst of 20 samples (dBm) | -28.2 | -28.0 | -30.8 | -28.9 | -25.7 | -27.6 |
+| Output 1-dB compression point (dBm) | -0.38 | -0.35 | -2.59 | -2.61 | 1.78 | 2.13 |
+| RF 3-dB band (GHz) | 121.6 to 155.4 | 127.3 to 152.1 | | | | |
+| DC power with the LO on (mW) | 37.3 | 37.2 | 31.5 | 32.9 | 46.4 | 41.1 |
+| IF, LO, RF port reflection (dB) | -10.4, -11.6, -13.3 | -10.6, -16.2, -18.4 | not run | -9.7, -24.6, -15.1 | not run | -11.6, -8.5, -10.0 |
+| Tie swing at the LO (V, peak to peak) | 0.081 | 0.068 | 0.065 | 0.064 | 0.103 | 0.065 |
+
+The kick bench reads the common-mode ringing 0.3 ns after the kick at least 51 dB under its first 0.14 ns at every corner (-51.2, -52.3 and -56.6 dB at tt, ss_cold and ff_hot), with the tie route in. The cascode rows read a smallest emitter resistance of 4.52, 4.96 and 4.10 ohm at tt, ss_cold and ff_hot with the tie route as estimated and 4.57, 5.02 and 4.14 ohm with it doubled, both at the top of the 1 to 400 GHz sweep, and a loop resistance of 14.8 ohm or more at every series resonance.
 
 ## Crossings
 
@@ -298,3 +391,7 @@ A `signoff run` of signoff/upconverter.toml at commit f65ba4c, made in a clean c
 | wake | READY figures at every corner, the final gain at ss_cold | 1.2 ps, 0.0013 dB | the clock as a function of time, which sets no breakpoints, and the IF's 4.5 deg early start, which the wake deck now shares with the others |
 
 Every row's worst figure is the same to its last digit, or within the moves above. The mismatch samples keep their draws because the instances of the top keep their order (*Design failures*).
+
+### The redrawn core
+
+The clean-clone `.ci/run` of commit d8826a4, with an empty HOME, took 14.5 minutes on eight cores and 79.7 CPU minutes (77.7 user and 2.0 system). A clean-clone run of commit 12a2398, the core before it was redrawn, took 15.2 minutes and 85.4 CPU minutes (83.3 user and 2.1 system) on the same machine just after it, so this step adds no net CPU time: it saves 5.7 CPU minutes. The command benches printed 73.4 CPU minutes between them: the 63 conv runs 32.9, the three wake runs 12.8, the three compress runs 7.3, the three model runs 5.9, the sweep 5.4, the three pdn runs 4.5, trap 1.6, the three kick runs 1.2, ports 0.9 and the three cascode runs 0.4. In the run of 12a2398 the same benches printed 78.6 CPU minutes: conv 37.0, wake 14.6, compress 9.1, model 6.6, sweep 5.5, pdn 3.9, ports 1.0 and trap 0.9. The Python tests took 2.1 minutes of wall time instead of 0.6, with 308 tests instead of 217.
