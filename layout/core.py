@@ -418,6 +418,19 @@ def track_path(kind, net, x, near, far, pin, under="p"):
     return points + [(lead, far, lead_level, lead_width), (lead, pin, lead_level, lead_width)]
 
 
+def collector_column(net, cx, outward, centres, near, far, pin):
+    """One column's collector line up to its track, with its units' routes; returns its x."""
+    x = collector_at(cx, 0, outward)[0]
+    y = column_end("wide", net, x, near, far, 5)
+    ys = [cy + 1.3 for cy in centres] + [y]
+    widths = [taper(row + 1) for row in range(len(centres))]
+    column_line(5, x, ys, widths)
+    for row, cy in enumerate(centres):
+        collector_paths(net, cx, cy, outward, column_path(5, x, ys, widths, row)
+                        + track_path("wide", net, x, near, far, pin), 1 / (4 * len(centres)))
+    return x
+
+
 def leads(pair, kind, far, outward):
     """Both pins of a pair, side by side on the axis, leaving the far track away from the array."""
     level, width, _, length = LEAD[kind]
@@ -644,15 +657,7 @@ for cx, outward, (base, collector) in columns:
     for row, cy in enumerate(centres):
         route(base).path([(cx, cy - 1.14, 1, 0.24), (x, cy - 1.14, 3, 0.3), (x, y, 3, 0.3)]
                          + track_path("base", base, x, base_near, base_far, base_pin), share)
-    x = collector_at(cx, 0, outward)[0]
-    y = column_end("wide", collector, x, coll_near, coll_far, 5)
-    ys = [cy + 1.3 for cy in centres] + [y]
-    widths = [taper(row + 1) for row in range(rows_low)]
-    column_line(5, x, ys, widths)
-    coll_ends.append((x, collector))
-    for row, cy in enumerate(centres):
-        collector_paths(collector, cx, cy, outward, column_path(5, x, ys, widths, row)
-                        + track_path("wide", collector, x, coll_near, coll_far, coll_pin), share)
+    coll_ends.append((collector_column(collector, cx, outward, centres, coll_near, coll_far, coll_pin), collector))
 bus_pair(("base_p", "base_n"), "base", base_near, base_far, base_ends)
 bus_pair(("coll_p", "coll_n"), "wide", coll_near, coll_far, coll_ends)
 
@@ -764,15 +769,7 @@ for cx, outward, (emitter, collector) in columns:
     for row in range(rows_high):
         route(emitter).path(column_path(4, cx, ys, widths, rows_high - 1 - row)
                             + track_path("wide", emitter, cx, emit_near, emit_far, emit_pin, "n"), share)
-    x = collector_at(cx, 0, outward)[0]
-    y = column_end("wide", collector, x, out_near, out_far, 5)
-    ys = [cy + 1.3 for cy in centres] + [y]
-    widths = [taper(row + 1) for row in range(rows_high)]
-    column_line(5, x, ys, widths)
-    out_ends.append((x, collector))
-    for row, cy in enumerate(centres):
-        collector_paths(collector, cx, cy, outward, column_path(5, x, ys, widths, row)
-                        + track_path("wide", collector, x, out_near, out_far, out_pin), share)
+    out_ends.append((collector_column(collector, cx, outward, centres, out_near, out_far, out_pin), collector))
     x = base_at(cx, 0, outward, base_reach)[0]
     vline(2, x, centres[0] - 1.3, tie_y, 0.3)
     tie_ends.append((cx, outward, x))
