@@ -188,7 +188,7 @@ At the sweep's last point the same lines reach 135 % of the rule. The macro is r
 
 ### Retuning with the routes in
 
-Each line is `signoff sim` of one bench at one corner on the extracted core, in a scratch copy of the tree.
+Each line is `signoff sim` of one bench at one corner on the extracted core, in a scratch copy of the tree, or, where marked, a whole `signoff run` of the working tree at that point.
 
 | Core and port blocks | cg at tt (dB) | OP1dB at ss_cold (dBm) | LO at RF, nominal, tt (dBm) | Other |
 |---|---|---|---|---|
@@ -200,8 +200,10 @@ Each line is `signoff sim` of one bench at one corner on the extracted core, in 
 | the same with a 50 ohm interstage line of 0.4 ps, as the 58 um between the pins needs | 7.07 | -6.05 | -50.2 | |
 | compact floor plan, 50 ohm and 0.05 ps between the pins | 8.02 | -3.15 | -55.2 | LO, IF, RF match -21.4, -10.5, -16.0 dB |
 | and primary 30 pH | 8.10 | -2.77 | -65.1 | worst of 20 at ff_hot -24.86 dBm (sign-off run) |
-| and arms 42 fF | 7.54 | -2.57 | -65.3 | worst of 20 at ff_hot -28.70 dBm, LO match -10.2 dB |
+| and arms 42 fF | 7.54 | -2.57 | -65.3 | worst of 20 at ff_hot -28.70 dBm (sign-off run) |
 | and shunt 14 pH (kept) | 7.75 | | -62.7 | worst of 20 -27.97, -28.88, -27.65 dBm at tt, ss_cold, ff_hot, LO match -16.2 dB |
+
+The column lines went from 0.3 to 0.35 um a unit for the current rule before the last line. The sign-off run with 42 fF arms, a 13 pH shunt and the wider lines read 7.61 dB, -2.56 dBm and -28.59 dBm for the worst sample, with the LO match at -10.2 dB, which the 14 pH shunt then mended.
 
 ### Unit count
 
