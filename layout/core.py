@@ -76,7 +76,8 @@ CUT = {1: ("v1", 0.19, 0.22), 2: ("v2", 0.19, 0.22), 3: ("v3", 0.19, 0.22), 4: (
 PITCH_X, PITCH_Y = 6.7, 7.11
 
 # Maximum DC current of each metal for 11 years at 105 C (SG13G2 Process Specification Rev. 1.2, section
-# 2.15): a narrow line takes a fixed current up to the width given, a wider one a current per width.
+# 2.15, since the SG13G2 Layout Rules give none): a narrow line takes a fixed current up to the width
+# given, a wider one a current per width.
 RULE = {1: (0.36, 0.36, 1.0), 2: (0.3, 0.6, 2.0), 3: (0.3, 0.6, 2.0), 4: (0.3, 0.6, 2.0), 5: (0.3, 0.6, 2.0),
         6: (0.0, 0.0, 15.0)}
 

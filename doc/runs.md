@@ -175,7 +175,7 @@ The longest path from a T3/T4 base to its tie plate is 2.2 um of Metal1 and a vi
 
 ### Current density
 
-The rule is the SG13G2 Process Specification's (section 2.15, 11 years at 105 C): 0.36 mA for Metal1 up to 0.36 um wide, 0.6 mA for Metal2 to Metal5 up to 0.3 um, 2 mA/um above, and 15 mA/um on TopMetal1. The currents are those of compress at ff_hot in the CI run of commit d8826a4: at the output 1-dB point (-4.9 dBm of IF) the VCC current is 23 mA, which less 0.8 mA of bias branches is 0.69 mA a T unit. The sweep's last point, 3 dB further into compression, draws 30.9 mA, 0.94 mA a unit.
+The rule is the SG13G2 Process Specification's (section 2.15, 11 years at 105 C), since the SG13G2 Layout Rules give none: 0.36 mA for Metal1 up to 0.36 um wide, 0.6 mA for Metal2 to Metal5 up to 0.3 um, 2 mA/um above, and 15 mA/um on TopMetal1. The currents are those of compress at ff_hot in the CI run of commit d8826a4: at the output 1-dB point (-4.9 dBm of IF) the VCC current is 23 mA, which less 0.8 mA of bias branches is 0.69 mA a T unit. The sweep's last point, 3 dB further into compression, draws 30.9 mA, 0.94 mA a unit.
 
 | Net | Worst line | Current at 0.69 mA a unit | Share of the rule |
 |---|---|---|---|
