@@ -89,7 +89,7 @@ make test
 
 The benches are conv (conversion at the standard drive), compress, sweep, trap, ports, wake, pdn, model, loop, cascode, kick, timer and flow. [Recorded runs](doc/runs.md) describes each, with its CPU time. Every bench that drives the macro at its ports takes its sources and loads from `benches/stimulus.sp`, and every bench driver runs ngspice through `benches/bench.py`, which stops a run at once if the timer's Icarus image does not load and places the tie routes in the extracted core before every run.
 
-The `.ci/run` of commit d8826a4, in a clean clone with an empty HOME, took 14.5 minutes of wall time on eight cores and 79.7 CPU minutes (77.7 user and 2.0 system, from `time .ci/run`), within the 200 CPU minutes that we hold it to, so that a two-core machine finishes within two hours. The same run of 12a2398, before the core was redrawn, took 15.2 minutes and 85.4 CPU minutes on the same machine, so the redrawn core and its new benches add no CPU time. The machines of this kind differ: 1c299ff took 165.8 CPU minutes on another one. signoff starts the runs in the order of the locked rows, which list the longest benches first, and runs the planted faults last. The CPU time of each bench and of earlier CI runs is in [Recorded runs](doc/runs.md).
+The `.ci/run` of commit d8826a4, in a clean clone with an empty HOME, took 14.5 minutes of wall time on eight cores and 79.7 CPU minutes (77.7 user and 2.0 system, from `time .ci/run`), within the 200 CPU minutes that we hold it to, so that a two-core machine finishes within two hours. The same run of 12a2398, before the core was redrawn, took 15.2 minutes and 85.4 CPU minutes on the same machine, so the redrawn core and its new benches add no CPU time. A later run of 52ea667, with the same figures, took 10.6 minutes and 57.9 CPU minutes, so this machine's speed varies by about a third from run to run, and the machines of this kind differ more: 1c299ff took 165.8 CPU minutes on another one. signoff starts the runs in the order of the locked rows, which list the longest benches first, and runs the planted faults last. The CPU time of each bench and of earlier CI runs is in [Recorded runs](doc/runs.md).
 
 The project needs these tools, all present on the team's machines:
 

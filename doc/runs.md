@@ -396,4 +396,4 @@ Every row's worst figure is the same to its last digit, or within the moves abov
 
 ### The redrawn core
 
-The clean-clone `.ci/run` of commit d8826a4, with an empty HOME, took 14.5 minutes on eight cores and 79.7 CPU minutes (77.7 user and 2.0 system). A clean-clone run of commit 12a2398, the core before it was redrawn, took 15.2 minutes and 85.4 CPU minutes (83.3 user and 2.1 system) on the same machine just after it, so this step adds no net CPU time: it saves 5.7 CPU minutes. The command benches printed 73.4 CPU minutes between them: the 63 conv runs 32.9, the three wake runs 12.8, the three compress runs 7.3, the three model runs 5.9, the sweep 5.4, the three pdn runs 4.5, trap 1.6, the three kick runs 1.2, ports 0.9 and the three cascode runs 0.4. In the run of 12a2398 the same benches printed 78.6 CPU minutes: conv 37.0, wake 14.6, compress 9.1, model 6.6, sweep 5.5, pdn 3.9, ports 1.0 and trap 0.9. The Python tests took 2.1 minutes of wall time instead of 0.6, with 308 tests instead of 217.
+The clean-clone `.ci/run` of commit d8826a4, with an empty HOME, took 14.5 minutes on eight cores and 79.7 CPU minutes (77.7 user and 2.0 system). A clean-clone run of commit 12a2398, the core before it was redrawn, took 15.2 minutes and 85.4 CPU minutes (83.3 user and 2.1 system) on the same machine just after it, so this step adds no net CPU time: it saves 5.7 CPU minutes. The command benches printed 73.4 CPU minutes between them: the 63 conv runs 32.9, the three wake runs 12.8, the three compress runs 7.3, the three model runs 5.9, the sweep 5.4, the three pdn runs 4.5, trap 1.6, the three kick runs 1.2, ports 0.9 and the three cascode runs 0.4. In the run of 12a2398 the same benches printed 78.6 CPU minutes: conv 37.0, wake 14.6, compress 9.1, model 6.6, sweep 5.5, pdn 3.9, ports 1.0 and trap 0.9. The Python tests took 2.1 minutes of wall time instead of 0.6, with 308 tests instead of 217. A clean-clone run of commit 52ea667, which changed only the documents and the layout script's report, gave every figure again to the last digit, passed the lock check with the shared limits beside the clone, and took 10.6 minutes and 57.9 CPU minutes (56.5 user and 1.5 system). The same sources thus took from 58 to 80 CPU minutes on this machine, so the comparison with 12a2398 holds only for runs made one after the other.
