@@ -119,58 +119,38 @@ xq y x hidden gnd npn13G2 Nx=2
     assert devices["xc1"] == ("cmim", {"w": "3u", "l": "4u"}, ("b", "gnd"))
 
 
-def test_port_count_mismatch_fails(tmp_path):
-    write(tmp_path, "core.sp", ".subckt core a gnd\nxsub a gnd sub\n.ends core\n")
-    write(tmp_path, "sub.sp", ".subckt sub a b gnd\nxc a b cap_cmim w=1u l=1u\n.ends sub\n")
-    with pytest.raises(netlist.NetlistError, match=r"core\.sp:2: .*3 ports"):
-        netlist.read_core(tmp_path)
+# Netlists the reader must refuse: {file: text} and the error it gives, with the file and line
+REFUSED = {
+    "port count": ({"core.sp": ".subckt core a gnd\nxsub a gnd sub\n.ends core\n",
+                    "sub.sp": ".subckt sub a b gnd\nxc a b cap_cmim w=1u l=1u\n.ends sub\n"},
+                   r"core\.sp:2: .*3 ports"),
+    "device terminals": ({"core.sp": ".subckt core a gnd\n\nxm a a gnd sg13_lv_nmos w=1u l=0.13u\n.ends core\n"},
+                         r"core\.sp:3: .*takes 4 terminals"),
+    "plain element": ({"core.sp": ".subckt core a gnd\n* plain resistor\nr1 a gnd 1k\n.ends core\n"},
+                      r"core\.sp:3: cannot read 'r1"),
+    "unknown device": ({"core.sp": ".subckt core a gnd\nxr a gnd gnd rhigh w=1u l=1u\n.ends core\n"},
+                       r"core\.sp:2: rhigh is neither"),
+    "missing subcircuit": ({"core.sp": ".subckt core a gnd\nxsub a gnd sub\n.ends core\n",
+                            "sub.sp": ".subckt other a gnd\n.ends other\n"},
+                           r"core\.sp:2: .*sub\.sp does not define subcircuit sub"),
+    "missing core file": ({}, r"core\.sp: file not found"),
+    "missing size": ({"core.sp": ".subckt core a gnd\nxc a gnd cap_cmim w=1u\n.ends core\n"},
+                     r"core\.sp:2: xc needs w and l"),
+    "unclosed subcircuit": ({"core.sp": "* deck\n.subckt core a gnd\nxc a gnd cap_cmim w=1u l=1u\n"},
+                            r"core\.sp:2: subcircuit core has no \.ends"),
+    "statement outside": ({"core.sp": ".include other.sp\n.subckt core a gnd\n.ends core\n"},
+                          r"core\.sp:1: statement outside a subcircuit"),
+    "expression": ({"core.sp": ".subckt core a gnd params: len=1u\nxr a gnd gnd rppd w=1u l={2*len}\n.ends core\n"},
+                   r"core\.sp:2: cannot evaluate"),
+}
 
 
-def test_device_terminal_mismatch_fails(tmp_path):
-    write(tmp_path, "core.sp", ".subckt core a gnd\n\nxm a a gnd sg13_lv_nmos w=1u l=0.13u\n.ends core\n")
-    with pytest.raises(netlist.NetlistError, match=r"core\.sp:3: .*takes 4 terminals"):
-        netlist.read_core(tmp_path)
-
-
-def test_unknown_element_fails(tmp_path):
-    write(tmp_path, "core.sp", ".subckt core a gnd\n* plain resistor\nr1 a gnd 1k\n.ends core\n")
-    with pytest.raises(netlist.NetlistError, match=r"core\.sp:3: cannot read 'r1"):
-        netlist.read_core(tmp_path)
-
-
-def test_unknown_device_fails(tmp_path):
-    write(tmp_path, "core.sp", ".subckt core a gnd\nxr a gnd gnd rhigh w=1u l=1u\n.ends core\n")
-    with pytest.raises(netlist.NetlistError, match=r"core\.sp:2: rhigh is neither"):
-        netlist.read_core(tmp_path)
-
-
-def test_missing_subcircuit_fails(tmp_path):
-    write(tmp_path, "core.sp", ".subckt core a gnd\nxsub a gnd sub\n.ends core\n")
-    write(tmp_path, "sub.sp", ".subckt other a gnd\n.ends other\n")
-    with pytest.raises(netlist.NetlistError, match=r"core\.sp:2: .*sub\.sp does not define subcircuit sub"):
-        netlist.read_core(tmp_path)
-
-
-def test_missing_core_file_fails(tmp_path):
-    with pytest.raises(netlist.NetlistError, match=r"core\.sp: file not found"):
-        netlist.read_core(tmp_path)
-
-
-def test_missing_size_fails(tmp_path):
-    write(tmp_path, "core.sp", ".subckt core a gnd\nxc a gnd cap_cmim w=1u\n.ends core\n")
-    with pytest.raises(netlist.NetlistError, match=r"core\.sp:2: xc needs w and l"):
-        netlist.read_core(tmp_path)
-
-
-def test_unclosed_subcircuit_fails(tmp_path):
-    write(tmp_path, "core.sp", "* deck\n.subckt core a gnd\nxc a gnd cap_cmim w=1u l=1u\n")
-    with pytest.raises(netlist.NetlistError, match=r"core\.sp:2: subcircuit core has no \.ends"):
-        netlist.read_core(tmp_path)
-
-
-def test_statement_outside_subcircuit_fails(tmp_path):
-    write(tmp_path, "core.sp", ".include other.sp\n.subckt core a gnd\n.ends core\n")
-    with pytest.raises(netlist.NetlistError, match=r"core\.sp:1: statement outside a subcircuit"):
+@pytest.mark.parametrize("case", sorted(REFUSED))
+def test_a_netlist_the_reader_cannot_read_fails(tmp_path, case):
+    files, message = REFUSED[case]
+    for name, text in files.items():
+        write(tmp_path, name, text)
+    with pytest.raises(netlist.NetlistError, match=message):
         netlist.read_core(tmp_path)
 
 
@@ -178,9 +158,3 @@ def test_parameters_pass_down(tmp_path):
     write(tmp_path, "core.sp", ".subckt core a gnd\nxsub a gnd sub params: len=7u\n.ends core\n")
     write(tmp_path, "sub.sp", ".subckt sub a gnd params: len=1u wide=2u\nxr a gnd gnd rppd w={wide} l={len}\n.ends sub\n")
     assert netlist.read_core(tmp_path)["xsub.xr"].params == {"w": "2u", "l": "7u"}
-
-
-def test_expression_fails(tmp_path):
-    write(tmp_path, "core.sp", ".subckt core a gnd params: len=1u\nxr a gnd gnd rppd w=1u l={2*len}\n.ends core\n")
-    with pytest.raises(netlist.NetlistError, match=r"core\.sp:2: cannot evaluate"):
-        netlist.read_core(tmp_path)
