@@ -86,7 +86,7 @@ xctie4 gnd tie cap_cmim w=2.0u l=27.2u
 xctie5 gnd tie cap_cmim w=2.0u l=27.2u
 xctie6 gnd tie cap_cmim w=2.0u l=27.2u
 xrtie tie vcas gnd rppd w=4u l=0.5u $ about 50 ohm, 1.5 mV at the T3/T4 base current
-xc4 vcas c4m cap_cmim w=18.2u l=18.2u $ 500 fF, with xr4 the damping branch on vcas
-xr4 c4m gnd gnd rppd w=10u l=0.5u $ 20 ohm
+xc4 vcas c4m cap_cmim w=18.2u l=18.2u $ 500 fF, decouples vcas and the mirror's cascode behind xrtie
+xr4 c4m gnd gnd rppd w=10u l=0.5u $ 20 ohm, damps C4 against the wiring to the plates, whose inductance is not modelled
 
 .ends mixer_core
