@@ -24,7 +24,7 @@ The core (T1 to T4, both biases, the power-down switches and the supply decoupli
 | IFP, IFN | in | 2 GHz, -20 dBm available | 50 ohm each leg, AC-coupled on chip |
 | LO | in | 140 GHz, 4 dBm available | single-ended, 50 ohm, DC-blocked on chip |
 | RF | out | 138 GHz (f_LO - f_IF) | single-ended into 50 ohm |
-| EN | in | 1.2 V CMOS | high runs the macro, low powers it down and clears the timer |
+| EN | in | 1.2 V CMOS, from a logic gate, with edges as sharp as the benches' 75 ps | high runs the macro, low powers it down and clears the timer. EN is held low until VCC and VDDL are up, because the timer has no power-on reset and EN low is what clears it. |
 | CLK | in | 1.2 V CMOS, 200 MHz | wake-up timer clock, may stop while EN is low |
 | READY | out | 1.2 V CMOS | asserted on the third CLK edge after EN rises, 10 to 15 ns after it |
 | VCC | supply | 2.4 to 2.6 V | analog supply |
